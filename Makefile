@@ -1,0 +1,37 @@
+# icefall-sense: make typ | trip | soa | test
+# signoff is the project's sign-off command (installed on the machine, not in this tree).
+CONFIG  := signoff/icefall_sense.toml
+BENCHES := idd trip delay decide startup soa
+SIM     := signoff sim $(CONFIG)
+PYTEST  ?= python3 -m pytest
+
+.PHONY: typ trip soa test cases clean
+
+# every bench at the typical corner, mean models, then one table of their figures
+typ:
+	@for b in $(BENCHES); do $(SIM) $$b --corner tt --samples 0 || exit 1; done
+	@python3 tools/table.py $(BENCHES)
+
+# the trip bench at each threshold from 1.0 to 2.5 V in 0.25 V steps, through tools/trip.py
+trip:
+	$(SIM) trip --corner tt --samples 0 --at vthr=1.0,1.25,1.5,1.75,2.0,2.25,2.5
+	@python3 tools/table.py trip
+
+# the soa bench at every corner (VDDH 3.6 V, VDDL 1.32 V), through tools/soa.py
+soa:
+	$(SIM) soa
+	@python3 tools/table.py soa
+
+# remake the synthetic records of tests/cases (they are committed)
+cases:
+	python3 tests/cases/make_cases.py
+
+# pytest, then the whole sign-off, then what stays open
+test:
+	$(PYTEST) -q tests
+	signoff run $(CONFIG)
+	@echo "--- signoff/pending (open items) ---"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
