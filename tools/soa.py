@@ -74,6 +74,8 @@ def lines_of(path, seen, title=False):
             continue
         if s.lower().lstrip().startswith(".include"):
             inc = s.split(None, 1)[1].strip().strip("'\"")
+            if inc.lower().endswith(".lib"):
+                continue  # a model library: no instances of the bench
             for base in (os.path.dirname(path), os.getcwd()):
                 p = os.path.join(base, inc)
                 if os.path.exists(p):

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Run one bench deck for signoff (a command bench), with the netlist that signoff gives.
+
+    python3 tools/runbench.py benches/BENCH.sp [--post "COMMAND"]
+
+signoff sets SIGNOFF_DIR, SIGNOFF_HEADER (the corner's models, temperature, seed and
+parameters) and SIGNOFF_NETLIST (the cells it simulates: schematic, or extracted layout).
+The deck stays a plain ngspice deck (tools/spicerun.py runs the same file by hand); here its
+`.include cells/icefall_sense.sp` becomes the top wrapper alone, since the blocks themselves
+come from SIGNOFF_NETLIST.
+
+Why a runner: the kit's PSP models in ngspice 45 stop at random with "Timestep too small"
+(the step falls to 1e-18 s) at a switching event in one run in four to ten, whatever the
+tolerances (docs/failures.md). A run that stops so is run again, in the fixed order of
+ATTEMPTS below: a smaller maximum step, a tighter reltol, the trapezoidal method, then more
+shunt conductance (1 pS a node) and gmin; the attempt that finished is printed. Tolerances are
+never loosened. Any other ngspice error, a run that ends with no figure where no post command
+prints one, or every attempt stopping, fails (exit 1).
+
+Prints the deck's figures (`name = number` lines of its log) and then the post command's.
+"""
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
+STDCELL = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+# attempts: (max-step factor, extra .option line or None); tolerances are never loosened
+ATTEMPTS = [
+    (1.0, None), (0.9, None), (0.8, None),
+    (1.0, "reltol=1e-4"), (0.7, "reltol=1e-4"),
+    (1.0, "method=trap"),
+    (1.0, "rshunt=1e12"), (0.5, "rshunt=1e12 gmin=1e-11"),
+]
+FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+ERR = re.compile(r"^(error\b|.*\berror:)|simulation interrupted|aborted", re.I)
+STALL = re.compile(r"timestep too small", re.I)
+
+
+def top_wrapper():
+    """cells/icefall_sense.sp without its .include lines (the blocks come from the netlist)."""
+    text = (ROOT / "cells" / "icefall_sense.sp").read_text().splitlines()
+    return [l for l in text if not l.lower().lstrip().startswith(".include")]
+
+
+def scale_tran(line, f):
+    """`tran tstep tstop [tstart [tmax]] [uic]`: scale tmax by f."""
+    tok = line.split()
+    nums = [i for i, t in enumerate(tok[1:], 1) if t.lower() != "uic"]
+    if len(nums) >= 4 and f != 1.0:
+        i = nums[3]
+        m = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([a-z]*)", tok[i].lower())
+        if not m:
+            raise SystemExit(f"runbench: cannot read the max step of: {line}")
+        tok[i] = f"{float(m.group(1)) * f:.6g}{m.group(2)}"
+    return " ".join(tok)
+
+
+def deck_text(deck, header, netlist, f, extra):
+    lines = deck.read_text().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    if "sg13g2_inv_1" not in pathlib.Path(netlist).read_text():
+        out.append(f".include {STDCELL}")
+    ctl = False
+    for l in lines[1:]:
+        low = l.lower().strip()
+        if low.startswith(".include") and "icefall_sense.sp" in low:
+            out += top_wrapper()
+            continue
+        if low.startswith(".control"):
+            ctl = True
+        elif low.startswith(".endc"):
+            ctl = False
+        if ctl and low.startswith("tran "):
+            l = scale_tran(l, f)
+        out.append(l)
+        if extra and low.startswith(".option"):
+            out.append(f".option {extra}")
+    return "\n".join(out) + "\n"
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("deck")
+    ap.add_argument("--post")
+    a = ap.parse_args()
+    try:
+        d = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as e:
+        print(f"runbench: {e.args[0]} is not set (run through signoff)", file=sys.stderr)
+        return 2
+    deck = ROOT / a.deck
+    (d / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        + "".join(f"osdi {OSDI}/{m}.osdi\n" for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    for k, (f, extra) in enumerate(ATTEMPTS, 1):
+        how = f"max step x{f}" + (f", .option {extra}" if extra else "")
+        (d / "run.sp").write_text(deck_text(deck, header, netlist, f, extra))
+        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
+        log = p.stdout + p.stderr
+        (d / f"ngspice_{k}.log").write_text(log)
+        if STALL.search(log):
+            print(f"* runbench: attempt {k} stopped on 'timestep too small' ({how})")
+            continue
+        bad = [l for l in log.splitlines() if ERR.search(l) and not FIG.match(l)]
+        if p.returncode or bad:
+            print(f"runbench: ngspice failed ({p.returncode}): {bad[:3]}", file=sys.stderr)
+            return 1
+        figs = [l for l in log.splitlines() if FIG.match(l)]
+        if not figs and not a.post:
+            print("runbench: the deck printed no figure", file=sys.stderr)
+            return 1
+        print(f"* runbench: attempt {k} of {len(ATTEMPTS)} finished ({how})")
+        if figs:
+            print("\n".join(figs))
+        sys.stdout.flush()
+        if a.post:
+            q = subprocess.run(a.post, shell=True, cwd=ROOT)
+            return q.returncode
+        return 0
+    print(f"runbench: all {len(ATTEMPTS)} attempts stopped on 'timestep too small'", file=sys.stderr)
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
