@@ -6,6 +6,8 @@ soa: largest terminal voltage of every MOS device over its rating (row soa, at V
 *  5     VIN at 2.5 V while VDDH is 0, VDDH ramping at 100 us
 *  6, 7  wide inputs: VIN 2.5 / VTH 1.0 and VIN 1.0 / VTH 2.5
 *  8, 9  VIN at 0 V (the sensed rail not up) with VTH 1.0 and 2.5 V
+* vin0_da_margin_v: the least distance of the off-side drain DA below VDDH in copies 8 and 9
+* after 20 us (the second review's case 2; at least 0.3 V, a row of the project's own).
 * Every node is saved; tools/soa.py (the post script) reads the flattened netlist (run.sp) and
 * soa.raw and prints peak_ratio, lv_peak_v, hv_gate_peak_v and hv_peak_v. The kit load
 * inverters are MOS devices of the bench and are checked too.
@@ -76,5 +78,16 @@ XLD9 y9 out9 vddl 0 sg13g2_inv_1
 set num_threads=1
 tran 0.5u 300u 0 1u
 write soa.raw
+* second review, case 2: with VIN at 0 V the off-side drain DA must stay at least 0.3 V
+* below VDDH once VDDH is up (copies 8 and 9), so the VIN device's gate-drain stays < 3.3 V
+let m8 = v(vddh) - v(xdut8.da)
+let m9 = v(vddh) - v(xdut9.da)
+meas tran d8 min m8 from=20u to=300u
+meas tran d9 min m9 from=20u to=300u
+let vin0 = d8
+if d9 lt d8
+  let vin0 = d9
+end
+echo "vin0_da_margin_v = $&vin0"
 .endc
 .end

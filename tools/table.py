@@ -35,7 +35,7 @@ def main(benches):
         for run in sorted(glob.glob(os.path.join(spec, b, "*"))):
             where = os.path.basename(run).replace("_", " ", 1)
             figs = []
-            for log in ("run.log", "post.log"):
+            for log in ("command.log", "run.log", "post.log"):
                 p = os.path.join(run, log)
                 if os.path.exists(p):
                     figs += [m.groups() for m in map(FIG.match, open(p, errors="replace").read().splitlines()) if m]
