@@ -1,0 +1,33 @@
+"""tools/runbench.py: the parts that need no simulator."""
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import runbench  # noqa: E402
+
+
+def test_max_step_is_scaled():
+    assert runbench.scale_tran("tran 1u 3.4m 0 2u", 0.5) == "tran 1u 3.4m 0 1u"
+    assert runbench.scale_tran("tran 0.5u 400u 0 1u uic", 0.7) == "tran 0.5u 400u 0 0.7u uic"
+    assert runbench.scale_tran("tran 1u 3.4m 0 2u", 1.0) == "tran 1u 3.4m 0 2u"
+
+
+def test_deck_takes_the_top_wrapper_and_signoffs_files(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    text = runbench.deck_text(runbench.ROOT / "benches" / "trip.sp", "/h/header.spice", str(net), 0.5, "reltol=1e-4")
+    lines = text.splitlines()
+    assert lines[1] == ".include /h/header.spice" and lines[2] == f".include {net}"
+    assert ".subckt icefall_sense VIN VTH OUT VDDH VDDL VSS" in text
+    assert not any(l.startswith(".include cells/") for l in lines)
+    assert "tran 1u 3.4m 0 1u" in lines
+    assert ".option reltol=1e-4" in lines
+
+
+def test_without_signoff_environment_it_fails():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "runbench.py"), "benches/idd.sp"],
+                       capture_output=True, text=True, env=env, cwd=ROOT)
+    assert p.returncode != 0 and "not set" in p.stderr

@@ -61,8 +61,20 @@ the benches in benches/ through `signoff sim`.
     redirections. Fix: bench vectors renamed; comparisons written with `lt`/`gt`.
 19. **Delay trips taken at power-up.** The delay deck's first `meas ... when v(out)=vh rise=1`
     found OUT rising during power-up (both trips read 0.92 V at vthr 1.0). Fix: td=150u.
-20. **Timestep too small at top level** on xdut1.vg right after a VIN step (decide at tt, 0 C;
-    soa copy 1) and on a VIN pin in the startup deck, with reltol=1e-4 and rshunt=1e13. gmin,
-    abstol, vntol, maxord=2 and trap did not help; chgtol=1e-16 and trtol=1 passed some decks
-    and failed the delay deck. Fix: reltol=5e-4 (still tighter than ngspice's 1e-3), which
-    passed all six decks at tt (block-free runs in build/lead/conv, 2026-12-23).
+20. **Timestep too small at top level, at random.** The step falls to 1e-18 s at a switching
+    event (the latch at a trip, a VIN step, the power-up) and the run aborts; the node named is
+    most often a pair gate (vin, vth), else NB, NS, LT, XO, OUT or VG. Counted over 16
+    mismatch seeds of the trip deck at tt, vthr 1.0 V, every setting tried still failed some:
+    reltol 1e-3 / 5e-4 / 1e-4 with rshunt 1e13: 1 / 5 / 4 of 16; trap 4; maxord=1 4; newtrunc
+    5; abstol 1e-13, 1e-11, 1e-10, 1e-9: 4, 6, 2, 2; chgtol 1e-12 5; vntol 1e-4 4; itl4=100 no
+    better; the kit maintainers' relaxed set (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt
+    1e11) 2 of 24; rshunt 1e11 with gmin 1e-11 7 of 48; Sparse or KLU alike. Taking out the
+    gate resistance of the hv models, their gate-current and impact-ionisation switches, the
+    100 kOhm source resistors, the dummy or the whole start-up in scratch copies moved the
+    failures but did not end them. Cause not found: the failure depends on the exact step
+    sequence, as a Newton stall of the kit's PSP models would. Fix (a work-round in the bench
+    runner, not in the design): tools/runbench.py reruns an aborted run with a smaller maximum
+    step, then a tighter reltol, trap, and last 1 pS of shunt and gmin 1e-11, in a fixed order,
+    and prints the attempt; in the sign-off run of cd7e58f 169 of 206 runs finished at the first
+    attempt and all by the seventh. Settings kept: gear, reltol 5e-4, rshunt 1e13 (0.36 pA a
+    node at 3.6 V, below the start-up's 4 pA leakage-class current at ss_cold).

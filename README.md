@@ -1,0 +1,91 @@
+# icefall-sense
+
+A divider-less, field-shielded rail comparator on IHP SG13G2, for the laser-driver domain of an
+optical transceiver. A 3.3 V-domain node VIN (1.0 to 2.5 V) drives sg13_hv gates directly and is
+compared with the threshold pin VTH; OUT, a 1.2 V flag for a standard-cell input of the link
+controller, is high while VIN is above the trip point. There is no resistor divider, so no
+divider current and no divider drift: every thin-oxide (sg13_lv) device sits on VDDL nodes or
+behind an sg13_hv NMOS shield gated from VDDL. Under 1 uA from both rails together; no trim.
+
+```
+ VDDH ──┬──────────────┬───────────────────┐           VDDL ──┬─────────────────┐
+  ┌─────┴─────┐  ┌─────┴───────────┐  ┌────┴──────────┐  ┌─────┴───────┐  ┌──────┴─┐
+  │ bias      │  │ pair            │  │ gain          │  │ shift       │  │ out    │
+  │ beta mult.│NB│ hv NMOS pair,   │DA│ hv PMOS mirror│VG│ hv shield,  │XO│ lv inv │ OUT
+  │ on rhigh, ├─►│ cross-coupled + ├─►│ → hv NMOS     ├─►│ gate = VDDL;├─►│        ├──► sg13g2
+  │ start-up  │  │ diode PMOS load │DB│ mirror → sink │  │ lv I_pu and │  └────────┘  stdcell
+  └─────┬─────┘  │ on header LT    ├─►│ (+ dummy)     │  │ half-latch  │              input
+        │ NB     └──▲─────────▲────┘  └───────────────┘  └─────────────┘
+        └──► gain, shift (hv sinks)
+       VIN ─ Rs ────┘         └──── Rs ─ VTH
+```
+
+| block | file | job |
+|---|---|---|
+| bias | cells/icefall_bias.sp | weak-inversion beta multiplier, I0 = UT·ln 8/R on rhigh (50 nA typical), level-sensing start-up switched off by a copy of the loop current, no capacitor |
+| pair | cells/icefall_pair.sp | hv NMOS pair on a 2·I0 tail; diode (2 fingers) and cross-coupled (3 fingers) hv PMOS loads, α = 1.5, for about 27 mV of hysteresis; the loads hang from VDDH through an rhigh header (LT) so no pair gate sees more than 3.3 V even with VIN at 0 V |
+| gain | cells/icefall_gain.sp | hv PMOS mirror of the DB load diode into an hv NMOS mirror ending in the sink on VG; standing current in the mirror diode |
+| shift | cells/icefall_shift.sp | hv NMOS shield (gate VDDL) from VG to X; X pulled up by an lv PMOS current I_pu = 0.625·I0; half-latch with a keeper whose current NB limits |
+| out | cells/icefall_out.sp | lv inverter driving one `sg13g2_inv_1` |
+| top | cells/icefall_sense.sp | `.subckt icefall_sense VIN VTH OUT VDDH VDDL VSS`, wires the five blocks |
+
+## Results
+
+Figures of `signoff run signoff/icefall_sense.toml -v`, run on 2026-12-23 at commit cd7e58f
+(cells and benches as committed there; the schematic, since no layout is drawn yet). Worst case
+over the corners tt, ss_cold and ff_hot and the row's conditions; the tt column comes from the
+same run's per-corner values.
+
+| row | limit | tt | worst, where | status |
+|---|---|---|---|---|
+| supply current (tt only) | ≤ 1.0 uA (stretch ≤ 0.6) | 0.270 uA | 0.270 uA, tt | met on the schematic, stretch met |
+| offset, mean ± 3σ of 30 fixed-seed samples | within ±18 mV | −4.65 .. 5.60 mV (vthr 1.0) | 5.62 mV, ss_cold vthr 2.5 | met on the schematic |
+| hysteresis | 15 to 45 mV | 26.9 .. 28.9 mV | 24.95 mV, ss_cold vthr 2.5 (greatest 32.1, ff_hot) | met on the schematic |
+| delay at 50 mV overdrive | ≤ 5 us (stretch ≤ 2) | 1.17 us | 1.55 us, ss_cold vthr 1.0 | met, stretch met |
+| decisions at ±60 mV, ss_cold, 0 and 70 C | 0 wrong of 21 | – | 0 | met on the schematic |
+| valid output after VDDH ramp | ≤ 200 us | 8.76 us | 10.3 us, ss_cold | met on the schematic |
+| terminal voltage over rating, VDDH 3.6 V | ≤ 1.0 | 0.955 | 0.968, ss_cold | met on the schematic |
+| model trip points | ≤ 5 mV | – | – | open: the model is not built (signoff/pending) |
+
+Rows of the project's own (signoff/icefall_sense.toml), from the same run: decisions with VDDL at
+1.32 V on the slow corner (second review, case 1): 0 wrong; off-side pair drain below VDDH with
+VIN at 0 V and VDDH at 3.6 V (case 2): at least 0.404 V (ss_cold), limit 0.3 V. Both planted
+faults in tests/faults/ were caught (14 wrong decisions; 6 uV of margin).
+
+The rows named "(extracted)" in the specification are met on the schematic only: the layout
+and its extraction are the next issue. `make typ` prints every bench's figures at tt.
+
+## Use
+
+    make typ      # every bench at tt (mean models) through signoff sim, one results table
+    make test     # pytest, then the whole sign-off, then signoff/pending
+
+Also `make trip` (the trip bench at thresholds 1.0 to 2.5 V in 0.25 V steps), `make soa` (the
+soa bench at every corner) and `make cases` (remakes tests/cases). Block benches, not rows, live
+in benches/blocks/ and run one corner at a time through the project's runner, for example
+`python3 tools/spicerun.py ss_cold benches/blocks/bias_recover.sp`.
+
+## Tools it needs
+
+ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 or newer
+(the tools use only its standard library; pytest for the tests), GNU make, and `signoff`, the
+project's sign-off command, which is installed on the machine and not part of this tree.
+`signoff` decides: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list (signoff/pending), which CI
+prints. `.ci/run` installs what the tests use and calls `make test`.
+
+## Layout of the tree
+
+`cells/` the six subcircuits · `benches/` one deck a row, `benches/blocks/` block benches ·
+`tools/` trip.py and soa.py (the trip and soa targets' extraction), runbench.py (runs a deck for
+signoff), spicerun.py (runs a deck at one corner by hand), table.py · `tests/` pytest,
+`tests/cases/` synthetic records with their generator, `tests/faults/` planted bugs ·
+`signoff/` the locked limits (an unchanged copy of the lock), the configuration, pending ·
+`docs/` review.md (the review's findings and their tests), failures.md.
+
+Numerics: the kit's PSP models stop on "timestep too small" in about one transient in four to
+ten at a switching event, whatever the tolerances tried (docs/failures.md, item 20). The
+benches therefore run through tools/runbench.py, which reruns such a run with a smaller maximum
+step, then a tighter reltol, the trapezoidal method, and last a larger shunt conductance, and
+prints which attempt finished. In the run above, 169 of 206 runs finished at the first attempt
+and none needed more than the seventh.
