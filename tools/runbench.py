@@ -26,10 +26,9 @@ import re
 import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
-STDCELL = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicerun import ROOT, STDCELL, spiceinit  # noqa: E402
+
 # attempts: (max-step factor, extra .option line or None); tolerances are never loosened
 ATTEMPTS = [
     (1.0, None), (0.9, None), (0.8, None),
@@ -96,9 +95,7 @@ def main():
         print(f"runbench: {e.args[0]} is not set (run through signoff)", file=sys.stderr)
         return 2
     deck = ROOT / a.deck
-    (d / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-        + "".join(f"osdi {OSDI}/{m}.osdi\n" for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    (d / ".spiceinit").write_text(spiceinit())
     for k, (f, extra) in enumerate(ATTEMPTS, 1):
         how = f"max step x{f}" + (f", .option {extra}" if extra else "")
         (d / "run.sp").write_text(deck_text(deck, header, netlist, f, extra))

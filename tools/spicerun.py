@@ -28,6 +28,16 @@ OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
 STDCELL = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
+def spiceinit(sourcepath=None):
+    """The .spiceinit of a run folder: one thread, the kit's OSDI models, and optionally the
+    project's root on ngspice's sourcepath. Shared with runbench.py."""
+    text = ("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+            + "".join(f"osdi {OSDI}/{m}.osdi\n" for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    if sourcepath:
+        text += f"setcs sourcepath = ( $sourcepath '{sourcepath}' )\n"
+    return text
+
+
 def corner(name):
     for c in tomllib.loads(LIMITS.read_text())["corner"]:
         if c["name"] == name:
@@ -78,11 +88,7 @@ def main():
     text = deck.read_text().splitlines(keepends=True)
     # title line first, then the corner header, then the rest of the deck
     (run / "run.sp").write_text(text[0] + header(corner(a.corner), params, a.seed, a.temp) + "".join(text[1:]))
-    (run / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-        + "".join(f"osdi {OSDI}/{m}.osdi\n" for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
-        + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
-    )
+    (run / ".spiceinit").write_text(spiceinit(ROOT))
     p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (run / "run.log").write_text(log)

@@ -2,7 +2,9 @@
 
 Each failure met while building icefall-sense, with its cause and its fix. Block-bench
 failures were seen on the decks in benches/blocks/ through tools/spicerun.py; top-level ones on
-the benches in benches/ through `signoff sim`.
+the benches in benches/ through `signoff sim` and `signoff run`. The figures in these notes come
+from those runs, made on 2026-12-23 on the design as it then stood, before each fix; their logs
+were not kept. The figures of the design as committed are in README.md and docs/review.md.
 
 ## Bias (icefall_bias)
 1. **Start-up switched itself off at pA levels.** The first injector ran from PB into NB with

@@ -19,7 +19,7 @@ day; its logs were read, not kept (build/ is not committed).
 | R6 | shield passes a rising level too slowly at ss_cold | block run of shift_tshift.sp at ss_cold (i0 = 35 nA); delay row at ss_cold | t_shift 0.296 us rising, 0.254 us falling (≤ 0.6); I_pu 21.6 nA; delay row 1.55 us worst (ss_cold vthr 1.0) |
 | R7 | hysteresis lost to DIBL at VTH 2.5 V | block runs of pair_hyst.sp at ss_cold vthr 2.5 and ff_hot vthr 1.0; hysteresis row at every corner | block: 25.3 mV (ss_cold 2.5), 32.2 mV (ff_hot 1.0); row: 24.95 to 32.1 mV over all corners and thresholds; least of 30 mismatch samples 20.6 mV (ss_cold 2.5) |
 | R8 | offset budget on the edge of the 30-sample statistic | offset row, 30 fixed-seed samples at tt, ss_cold, ff_hot and vthr 1.0, 2.5 | mean / sigma in mV: tt 1.0: 0.48 / 1.71; tt 2.5: 0.48 / 1.70; ss_cold 1.0: 0.45 / 1.70; ss_cold 2.5: 0.50 / 1.71; ff_hot 1.0: 0.48 / 1.70; ff_hot 2.5: 0.48 / 1.70; worst mean + 3 sigma 5.62 mV (±18); the samples share their seeds across corners, so the six cells are not independent |
-| R9 | CI time on a 2-core machine | time of one trip run (ngspice alone, tools/spicerun.py, ss_cold vthr 2.5 and tt vthr 1.0); the sign-off run; the CI run | 2.4 s a trip run (plan ≤ 20 s); sign-off run 2 min 43 s on 8 cores, 206 runs plus the two faults; the CI run's time is in the table below |
+| R9 | CI time on a 2-core machine | time of one trip run (ngspice alone, tools/spicerun.py, ss_cold vthr 2.5 and tt vthr 1.0); the sign-off run; the CI run | 2.4 s a trip run (plan ≤ 20 s); sign-off run 2 min 43 s on 8 cores, 206 runs plus the two faults; CI 3 min 34 s (plan ≤ 30 min on 8 cores); not measured on 2 cores |
 | R10 | bias equation and headroom numbers | block runs of bias_startup.sp and bias_recover.sp print the loop current against UT·ln(K)/R from the resistor's own value; pair_hyst.sp prints the headroom | I0 / (UT ln 8 / R) = 1.156 / 1.149 / 1.164 (tt / ss_cold / ff_hot, bias_startup): DIBL between M1 and M2 adds 8-10 % to V(NS), so R is drawn 8 % long and I0 is 49.0 / 33.4 / 83.2 nA at 3.0 V. Open: the 15 % is not removed (a cascode on M2 would be). Headroom at ss_cold: pair Vds 0.36 V at vthr 2.5 (≥ 4 UT), tail Vds 0.336 V at vthr 1.0 (≥ 4 UT + 60 mV) |
 
 ## Second review of the plan
@@ -39,4 +39,4 @@ configuration with a planted fault that the row catches.
 |---|---|---|
 | one trip run (3.4 ms at 2 us maximum step) | tools/spicerun.py, this machine, 8 cores | 2.4 s |
 | the sign-off run | signoff run, this machine, 8 cores | 2 min 43 s |
-| the CI run (.ci/run on a clean clone, empty HOME) | this machine, 8 cores | see below |
+| the CI run (.ci/run on a clean clone of commit 43c88c8, empty HOME, apt and pip installs included) | this machine, 8 cores | 3 min 34 s (SIGNOFF OPEN, pytest 25 passed) |
