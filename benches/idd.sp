@@ -2,7 +2,9 @@ idd: idle supply current from VDDH and VDDL, both output states (row supply_curr
 * Powers up by transient (no operating point), settles, then holds VIN 100 mV above and
 * then 100 mV below VTH = 1.75 V. total_ua = -(I(VDDH)+I(VDDL)) averaged over each state, the
 * larger state. If either rail sinks current in either state no total_ua is printed, so the
-* row cannot pass on a wrong sign (design-review R3). The load inverter has its own supply
+* row cannot pass on a wrong sign (design-review R3); nor is it printed unless OUT reached both
+* states (above 2*VDDL/3, then below VDDL/3), so a comparator that never switched gives no
+* figure. The load inverter has its own supply
 * (VLD) so its current is not counted as the comparator's.
 .include cells/icefall_sense.sp
 
@@ -20,7 +22,7 @@ XLD  y out vld 0 sg13g2_inv_1
 .option method=gear reltol=5e-4 rshunt=1e13
 .control
 set num_threads=1
-save v(out) i(VH) i(VL)
+save v(out) v(vddl) i(VH) i(VL)
 tran 0.5u 600u 0 1u
 * state 1: VIN above VTH (OUT high); state 2: VIN below VTH (OUT low)
 meas tran ih1 avg i(VH) from=200u to=300u
@@ -42,9 +44,15 @@ echo "vddl_ua_lo = $&vddl_ua_lo"
 echo "out_hi_v = $&out1"
 echo "out_lo_v = $&out2"
 let sinks = (vddh_ua_hi lt 0) or (vddl_ua_hi lt 0) or (vddh_ua_lo lt 0) or (vddl_ua_lo lt 0)
+meas tran vdl find v(vddl) at=290u
+let stuck = (out1 lt 2*vdl/3) or (out2 gt vdl/3)
 if sinks
   echo "idd: a rail sinks current; no total_ua"
-else
+end
+if stuck
+  echo "idd: OUT did not reach both states; no total_ua"
+end
+if (sinks or stuck) eq 0
   let tot = tot1
   if tot2 gt tot1
     let tot = tot2

@@ -47,8 +47,7 @@ def corner(name):
 
 def header(c, params, seed, temp=None):
     mm = "_mismatch" if seed is not None else ""
-    res = {"tt": "typ"}.get(c["process"], None)
-    res = c.get("res", res or "typ")
+    res = c.get("res", "typ")
     cap = c.get("cap", "typ")
     hbt = c.get("hbt", "typ")
     p = c["process"]

@@ -11,11 +11,10 @@ status non-zero.
 import csv
 import glob
 import os
-import re
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from runbench import FIG, ROOT  # noqa: E402  (the figure line that signoff reads)
 
 
 def main(benches):

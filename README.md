@@ -22,10 +22,10 @@ behind an sg13_hv NMOS shield gated from VDDL. Under 1 uA from both rails togeth
 
 | block | file | job |
 |---|---|---|
-| bias | cells/icefall_bias.sp | weak-inversion beta multiplier, I0 = UT·ln 8/R on rhigh (50 nA typical), level-sensing start-up switched off by a copy of the loop current, no capacitor |
-| pair | cells/icefall_pair.sp | hv NMOS pair on a 2·I0 tail; diode (2 fingers) and cross-coupled (3 fingers) hv PMOS loads, α = 1.5, for about 27 mV of hysteresis; the loads hang from VDDH through an rhigh header (LT) so no pair gate sees more than 3.3 V even with VIN at 0 V |
+| bias | cells/icefall_bias.sp | weak-inversion beta multiplier, I0 = UT·ln 8/R on rhigh, sized for 50 nA (49.0 nA at tt and 3.0 V in the block run of benches/blocks/bias_startup.sp at cd7e58f, 2026-12-23), level-sensing start-up switched off by a copy of the loop current, no capacitor |
+| pair | cells/icefall_pair.sp | hv NMOS pair on a 2·I0 tail; diode (2 fingers) and cross-coupled (3 fingers) hv PMOS loads, α = 1.5, for the hysteresis (26.9 to 28.9 mV at tt in the sign-off run below); the loads hang from VDDH through an rhigh header (LT) so no pair gate sees more than 3.3 V even with VIN at 0 V |
 | gain | cells/icefall_gain.sp | hv PMOS mirror of the DB load diode into an hv NMOS mirror ending in the sink on VG; standing current in the mirror diode |
-| shift | cells/icefall_shift.sp | hv NMOS shield (gate VDDL) from VG to X; X pulled up by an lv PMOS current I_pu = 0.625·I0; half-latch with a keeper whose current NB limits |
+| shift | cells/icefall_shift.sp | hv NMOS shield (gate VDDL) from VG to X; X pulled up by an lv PMOS current I_pu = 0.625·I0 (21.6 nA at ss_cold in the block run of benches/blocks/shift_tshift.sp at cd7e58f); half-latch with a keeper whose current NB limits |
 | out | cells/icefall_out.sp | lv inverter driving one `sg13g2_inv_1` |
 | top | cells/icefall_sense.sp | `.subckt icefall_sense VIN VTH OUT VDDH VDDL VSS`, wires the five blocks |
 
