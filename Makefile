@@ -1,11 +1,13 @@
-# icefall-sense: make typ | trip | soa | test
+# icefall-sense: make typ | trip | soa | layout | test
 # signoff is the project's sign-off command (installed on the machine, not in this tree).
 CONFIG  := signoff/icefall_sense.toml
 BENCHES := idd trip delay decide startup soa
 SIM     := signoff sim $(CONFIG)
 PYTEST  ?= python3 -m pytest
+# KLayout's Python (its klayout module and the kit's PCell library); the machine names it
+PYTHON_EXE ?= python3
 
-.PHONY: typ trip soa test cases clean
+.PHONY: typ trip soa layout test cases clean
 
 # every bench at the typical corner, mean models, then one table of their figures
 typ:
@@ -22,13 +24,19 @@ soa:
 	$(SIM) soa
 	@python3 tools/table.py soa
 
+# the drawn comparator from the kit's PCells: build/layout/icefall_sense.gds and docs/layout.png
+layout:
+	$(PYTHON_EXE) layout/icefall_sense.py
+
 # remake the synthetic records of tests/cases (they are committed)
 cases:
 	python3 tests/cases/make_cases.py
 
-# pytest, then the whole sign-off, then what stays open
+# pytest, the layout, its drc/lvs/pex, then the whole sign-off on it, then what stays open
 test:
 	$(PYTEST) -q tests
+	$(MAKE) layout
+	signoff run signoff/icefall_sense_layout.toml
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending (open items) ---"
 	@cat signoff/pending

@@ -31,3 +31,28 @@ def test_without_signoff_environment_it_fails():
     p = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "runbench.py"), "benches/idd.sp"],
                        capture_output=True, text=True, env=env, cwd=ROOT)
     assert p.returncode != 0 and "not set" in p.stderr
+
+
+def _deck(tmp_path, netlist_text, bench="startup.sp"):
+    net = tmp_path / "cells.spice"
+    net.write_text(netlist_text)
+    return runbench.deck_text(runbench.ROOT / "benches" / bench, "/h/header.spice", str(net), 1.0, None)
+
+
+def test_blocks_netlist_gets_the_top_wrapper(tmp_path):
+    text = _deck(tmp_path, ".subckt icefall_shift VDDL VSS VG NB XO\n.ends\n")
+    assert ".subckt icefall_sense VIN VTH OUT VDDH VDDL VSS" in text
+    assert "v(xdut1.xs.x)" in text
+
+
+def test_hierarchical_top_is_used_as_it_is(tmp_path):
+    text = _deck(tmp_path, ".subckt icefall_sense VIN VTH OUT VDDH VDDL VSS\n"
+                           "XS VDDL VSS VG NB XO icefall_shift\n.ends\n")
+    assert text.count(".subckt icefall_sense") == 0 and "v(xdut1.xs.x)" in text
+
+
+def test_extracted_top_takes_flat_inner_names(tmp_path):
+    text = _deck(tmp_path, ".subckt icefall_sense VIN VTH OUT VDDH VDDL VSS\n"
+                           "X0 VG VDDL XS_X VSS sg13_hv_nmos w=0.6u l=0.6u\n.ends\n")
+    assert text.count(".subckt icefall_sense") == 0
+    assert "v(xdut1.xs_x)" in text and "v(xdut8.xs_x)" in text and "xs.x" not in text

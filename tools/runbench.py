@@ -5,9 +5,13 @@
 
 signoff sets SIGNOFF_DIR, SIGNOFF_HEADER (the corner's models, temperature, seed and
 parameters) and SIGNOFF_NETLIST (the cells it simulates: schematic, or extracted layout).
-The deck stays a plain ngspice deck (tools/spicerun.py runs the same file by hand); here its
-`.include cells/icefall_sense.sp` becomes the top wrapper alone, since the blocks themselves
-come from SIGNOFF_NETLIST.
+The deck stays a plain ngspice deck (tools/spicerun.py runs the same file by hand). Its
+`.include cells/icefall_sense.sp` is replaced by what SIGNOFF_NETLIST lacks: where signoff
+simulates the five blocks (schematic), the top wrapper of cells/icefall_sense.sp; where it
+simulates the drawn comparator, nothing, since the netlist holds `icefall_sense` itself. That
+netlist is flat, each inner net named as in the schematic with '_' for the hierarchy's '.'
+(xs.x becomes xs_x), so the deck's references to inner nets of a block, such as
+v(xdut1.xs.x), are written v(xdut1.xs_x) there.
 
 Why a runner: the kit's PSP models in ngspice 45 stop at random with "Timestep too small"
 (the step falls to 1e-18 s) at a switching event in one run in four to ten, whatever the
@@ -60,17 +64,35 @@ def scale_tran(line, f):
     return " ".join(tok)
 
 
+BLOCK_NET = re.compile(r"\b(xdut\d*)\.(x[a-z0-9]+)\.([a-z0-9_]+)", re.I)
+
+
+def netlist_kind(text):
+    """'blocks' (the five leaf blocks, no top), 'hier' (icefall_sense made of block instances)
+    or 'flat' (icefall_sense extracted from the layout, devices only)."""
+    m = re.search(r"^\s*\.subckt\s+icefall_sense\b(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    if not m:
+        return "blocks"
+    body = m.group(1)
+    return "hier" if re.search(r"^\s*x\S*\s.*\bicefall_(bias|pair|gain|shift|out)\b", body, re.I | re.M) else "flat"
+
+
 def deck_text(deck, header, netlist, f, extra):
     lines = deck.read_text().splitlines()
+    ntext = pathlib.Path(netlist).read_text()
+    kind = netlist_kind(ntext)
     out = [lines[0], f".include {header}", f".include {netlist}"]
-    if "sg13g2_inv_1" not in pathlib.Path(netlist).read_text():
+    if "sg13g2_inv_1" not in ntext:
         out.append(f".include {STDCELL}")
     ctl = False
     for l in lines[1:]:
         low = l.lower().strip()
         if low.startswith(".include") and "icefall_sense.sp" in low:
-            out += top_wrapper()
+            if kind == "blocks":
+                out += top_wrapper()
             continue
+        if kind == "flat":
+            l = BLOCK_NET.sub(r"\1.\2_\3", l)
         if low.startswith(".control"):
             ctl = True
         elif low.startswith(".endc"):
