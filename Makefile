@@ -9,23 +9,29 @@ PYTHON_EXE ?= python3
 
 .PHONY: typ trip soa layout test cases clean
 
-# every bench at the typical corner, mean models, then one table of their figures
-typ:
+GDS := build/layout/icefall_sense.gds
+
+# every bench at the typical corner, mean models, then one table of their figures (signoff
+# simulates the extracted layout, so the layout is drawn first)
+typ: $(GDS)
 	@for b in $(BENCHES); do $(SIM) $$b --corner tt --samples 0 || exit 1; done
 	@python3 tools/table.py $(BENCHES)
 
 # the trip bench at each threshold from 1.0 to 2.5 V in 0.25 V steps, through tools/trip.py
-trip:
+trip: $(GDS)
 	$(SIM) trip --corner tt --samples 0 --at vthr=1.0,1.25,1.5,1.75,2.0,2.25,2.5
 	@python3 tools/table.py trip
 
 # the soa bench at every corner (VDDH 3.6 V, VDDL 1.32 V), through tools/soa.py
-soa:
+soa: $(GDS)
 	$(SIM) soa
 	@python3 tools/table.py soa
 
 # the drawn comparator from the kit's PCells: build/layout/icefall_sense.gds and docs/layout.png
 layout:
+	$(PYTHON_EXE) layout/icefall_sense.py
+
+$(GDS): layout/*.py
 	$(PYTHON_EXE) layout/icefall_sense.py
 
 # remake the synthetic records of tests/cases (they are committed)

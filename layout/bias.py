@@ -12,7 +12,7 @@ Two sub-cells, stacked in one 73 um wide column (y grows upwards):
 Between the two, in the top cell: NB leaves the array on Metal2 under a VSS Metal3 shield straight
 down to MU and M4 (nothing crosses it on Metal2/3), and PB, NS, S (the sense node) on Metal3.
 Pins (Metal3): TAIL and PBS on the top edge, SPB on the right edge, VDDH and VSS at both ends."""
-from kit import *  # noqa: F401,F403
+from kit import LY, MET, Dev, db, box, wire, via, ring, tgo, nwell, pin, place
 
 W = 73.0                       # region width: two 34.6 um PMOS rings + their 3.8 um well gap
 # --- unit array geometry (icefall_sinks local coordinates)
