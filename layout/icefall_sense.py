@@ -107,7 +107,7 @@ def picture(gds, png):
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 900, 1200)
+    view.save_image(str(png), 690, 900)
 
 
 if __name__ == "__main__":

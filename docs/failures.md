@@ -80,3 +80,74 @@ were not kept. The figures of the design as committed are in README.md and docs/
     and prints the attempt; in the sign-off run of cd7e58f 169 of 206 runs finished at the first
     attempt and all by the seventh. Settings kept: gear, reltol 5e-4, rshunt 1e13 (0.36 pA a
     node at 3.6 V, below the start-up's 4 pA leakage-class current at ss_cold).
+21. **The cause of item 20, three recorded attempts (design-review L2).** Each attempt ran the
+    trip deck at tt, vthr 1.0 V, on the schematic, for mismatch seeds 1 to 48, through
+    tools/spicerun.py with the committed settings (gear, reltol 5e-4, rshunt 1e13), in scratch
+    copies of the deck, the cells or the kit's model cards under build/ (none committed); the
+    count is the runs that stopped on 'timestep too small'. Baseline: 10 of 48 (a batch of
+    seeds 1 to 16: 5 of 16).
+    - Attempt 1, the shunt: rshunt taken out: 9 of 48. Not the cause.
+    - Attempt 2, the resistor model (ngspice named the bias resistor's top node): both rhigh
+      instances replaced by ideal resistors of their typical values (1.23 and 3.0 MOhm): 12 of
+      48. Not the cause.
+    - Attempt 3, the MOS gate current (ngspice named the pair's gate node): the PSP gate-current
+      switch swigate set to 0 in copies of the model cards: in every card 1 of 48; in the hv
+      cards only 10 of 48; in the lv cards only 1 of 48. Switched off in one lv group at a time
+      (copies of the lv subcircuits with their own cards): the shift mirror 4 of 48, the
+      half-latch 6 of 48, the output inverter 8 of 48; the kit load inverter removed from the
+      deck, 11 of 48 (diagnostic runs, not attempts).
+    Finding: the stops follow the thin-oxide (lv) devices' gate-tunnelling current in the kit's
+    PSP model, spread over every lv group of the design, although ngspice names hv nodes (vin,
+    NB, NS, LT) as the trouble. The step falls to 2.5e-18 s from an accepted point, so Newton
+    fails however small the step; that suggests the derivatives of that model term rather than
+    the time step, but it was not shown. Not removed: the gate
+    current is physics that the supply-current and leakage rows must keep, and the model cards
+    are the kit's. The runner's retries stay, no tolerance was loosened and no bench changed.
+    In the sign-off run on the extracted layout (commit 532525b, see README.md) 192 of 224
+    runs finished at the first attempt, 22 at the second, 5 at the third and 5 at the fourth
+    (the two planted faults' runs not counted).
+
+## Layout (layout/*.py)
+Seen through `signoff run` of the layout configuration (drc, lvs, pex) on each region and on the
+whole, and in the extracted sign-off runs; 2026-12-23.
+
+22. **ThickGateOx pieces too close (TGO.e, 0.86 um).** Each hv PCell draws its own TGO; two
+    unit sinks side by side left a gap under 0.86 um. Fix: one TGO shape over each hv group,
+    kept about 0.5 um inside its guard ring (kit.tgo).
+23. **Guard-ring corners: contacts 0.16 um apart (Cnt.b) and Metal1 notches (M1.b).** ntap1
+    bars abutting at a corner put the end contacts of one bar 0.16 um from the contacts of the
+    other. Fix: the top and bottom ntap1 bars stop 0.25 um short of the side bars (their NWell and
+    nBuLay still merge; Activ 0.25 um apart, over Act.b's 0.21), and one Metal1 band as wide as
+    the PCells' own ties the four bars (kit.ring).
+24. **Lone via pads under the minimum area.** A Metal2 pad that a Metal1-to-Metal3 stack passes
+    through, 0.29 um square, has 0.084 um2 against Mn.d's 0.144 (15 places in the bias region);
+    a Metal1 pad on a 0.3 um lv strip had 0.087 against M1.d's 0.09. Fix: pads that a stack
+    passes through are stretched to 0.5 x 0.29 um, Metal1 pads are 0.31 um (kit.via).
+25. **pSD of stacked PMOS rows 0.1-0.2 um apart (pSD.b, 0.31 um).** The PCells' own pSD ends
+    short of the neighbouring row's. Fix: one pSD box over each PMOS row group (pair, shift).
+26. **Latch nodes loaded by their own wiring: delay 1.55 to 2.20 us.** The first extracted
+    sign-off run (commit ee55d6f) gave the delay row 2.20 us at ss_cold, vthr 1.0 V, against
+    1.55 us on the schematic; the stretch row (2 us) was missed. Runs of that deck with the
+    extracted capacitors of one net at a time taken out (scratch copies) put 0.52 us on DA and
+    DB, about 0.2 us each on N1, VG and X. DA and DB carried 20.4 and 19.3 fF of wiring, 8.5 fF
+    of it between them: their tracks ran side by side and each crossed the load row to the far
+    side's gates. Fix: the load row ordered so that every DA-gated load sits on one side of the
+    axis and every DB-gated load on the other, each gate contacted through a short poly neck,
+    one Metal3 riser per side for each latch node, DA's mirroring DB's: 10.9 fF each, 1.6 fF
+    between them; 6.3 and 0.7 fF of that are the devices' own poly, measured on a copy of the
+    region with no wires. The delay at ss_cold came back to 1.83 us (`signoff sim ... delay
+    --corner ss_cold`, commit 532525b).
+27. **Resistor bodies on floating nets.** Magic extracts the capacitance of each rhigh body
+    (70 fF for the header, 29 fF for the bias resistor, mostly to VSS) onto a net of its own,
+    which signoff ties to ground through 1e15 ohm; the body's capacitance therefore reaches
+    neither terminal. Kept: the kit's rhigh model carries its own distributed capacitance, and
+    the nets couple to signal nodes by under 0.1 fF each.
+28. **Offset spread larger on the extracted netlist: sigma 1.71 to 2.96 mV.** Not a layout
+    effect, as far as it was followed: the same trip deck at tt, vthr 1.0 V, seeds 1 to 20 (16
+    or 17 finished at the first attempt; scratch runs in build/) gave, with mismatch on every
+    device, sigma 1.80 mV on the schematic and 3.04 mV extracted, and with mismatch only on the
+    pair and its ten loads (mm_ok=0 on every other device) 3.12 mV on the schematic and 2.72 mV
+    extracted. The plan's design sigma for the pair and loads is about 2.9 mV. Mismatch on more
+    devices cannot lower an independent spread, so the schematic's full-mismatch figure of the
+    first landing (1.70 mV) was low for a cause that was not found; the extracted figure is the
+    one kept. The row (mean + 3 sigma within 18 mV) holds either way.
