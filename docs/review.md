@@ -60,3 +60,4 @@ hysteresis_drawn and the area goal).
 | the CI run (.ci/run on a clean clone of commit 43c88c8, empty HOME, apt and pip installs included) | this machine, 8 cores | 3 min 34 s (SIGNOFF OPEN, pytest 25 passed) |
 | the layout run (drc, lvs, pex and three trip runs), commit 532525b | signoff run, this machine, 8 cores | 9 s |
 | the layout sign-off run (224 runs on the extracted netlist plus the two faults), commit 532525b | signoff run, this machine, 8 cores | 3 min 39 s |
+| the CI run (.ci/run on a clean clone of commit caf1f62 beside ../shared, empty HOME, CI=true; apt and pip installs, pytest, the layout, both configurations) | this machine, 8 cores | 4 min 2 s (pytest 28 passed; layout SIGNOFF PASS; SIGNOFF OPEN, model_trips pending); not measured on 2 cores |
