@@ -32,28 +32,20 @@ def seg(cell, m, x0, y0, x1, y1, w):
     box(cell, MET[m], min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
 
 
-def zv(cell, a, b, ymid, w=0.2):
-    """a to b (region pins on Metal3): Metal5 up from a to ymid, Metal4 across, Metal5 on to b."""
+def zroute(cell, a, b, mid, across, w=0.2):
+    """a to b (region pins on Metal3) in three legs. across=False: Metal5 up or down from a to
+    y = mid, Metal4 across, Metal5 on to b. across=True: Metal4 across from a to x = mid, Metal5
+    up or down, Metal4 across to b. The pins are taken up to the first leg's metal."""
     (xa, ya), (xb, yb) = a, b
-    via(cell, xa, ya, 3, 5, pad=0.4)
-    via(cell, xb, yb, 3, 5, pad=0.4)
-    seg(cell, 5, xa, ya, xa, ymid, w)
-    via(cell, xa, ymid, 4, 5, pad=0.4)
-    seg(cell, 4, xa, ymid, xb, ymid, w)
-    via(cell, xb, ymid, 4, 5, pad=0.4)
-    seg(cell, 5, xb, ymid, xb, yb, w)
-
-
-def zh(cell, a, b, xmid, w=0.2):
-    """a to b: Metal4 across from a to xmid, Metal5 up or down, Metal4 across to b."""
-    (xa, ya), (xb, yb) = a, b
-    via(cell, xa, ya, 3, 4, pad=0.4)
-    via(cell, xb, yb, 3, 4, pad=0.4)
-    seg(cell, 4, xa, ya, xmid, ya, w)
-    via(cell, xmid, ya, 4, 5, pad=0.4)
-    seg(cell, 5, xmid, ya, xmid, yb, w)
-    via(cell, xmid, yb, 4, 5, pad=0.4)
-    seg(cell, 4, xmid, yb, xb, yb, w)
+    ca, cb = ((mid, ya), (mid, yb)) if across else ((xa, mid), (xb, mid))
+    end, mid_m = (4, 5) if across else (5, 4)
+    via(cell, xa, ya, 3, end, pad=0.4)
+    via(cell, xb, yb, 3, end, pad=0.4)
+    seg(cell, end, xa, ya, *ca, w)
+    via(cell, *ca, 4, 5, pad=0.4)
+    seg(cell, mid_m, *ca, *cb, w)
+    via(cell, *cb, 4, 5, pad=0.4)
+    seg(cell, end, *cb, xb, yb, w)
 
 
 def label(cell, m, p, name):
@@ -69,10 +61,12 @@ def draw():
     s = draw_shift_region(top, 58.0, 65.2)
     # signals between regions; each Metal4 run at its own height or Metal5 run at its own x, so
     # that no two nets' runs of one metal meet (the runs cross only as Metal4 against Metal5)
-    zv(top, b["TAIL"][0], p["TAIL"][0], 63.0)     # the tail's two unit sinks to the pair
-    zv(top, b["PBS"][0], p["PBS"][0], 63.8)       # the gain's standing-current stack to PBS
-    zh(top, b["SPB"][0], s["PB"][0], 56.5)        # the shift stack's drain PB, in the gap left
-    zh(top, p["VG"][0], s["VG"][0], 55.5)         # of the shift region; VG beside it
+    # the tail's two unit sinks to the pair; the gain's standing-current stack to PBS
+    zroute(top, b["TAIL"][0], p["TAIL"][0], 63.0, False)
+    zroute(top, b["PBS"][0], p["PBS"][0], 63.8, False)
+    # the shift stack's drain PB and the gain's VG, down the gap left of the shift region
+    zroute(top, b["SPB"][0], s["PB"][0], 56.5, True)
+    zroute(top, p["VG"][0], s["VG"][0], 55.5, True)
     # VDDH: the bias's left pin straight up to the pair's header rail (Metal5 along the left edge)
     (xb, yb), (xp, yp) = b["VDDH"][0], p["VDDH"][0]
     xv = (xb + xp) / 2
@@ -80,8 +74,8 @@ def draw():
     via(top, xv, yp, 3, 5, pad=0.4)
     seg(top, 5, xv, yb, xv, yp, 0.2)
     # VSS: the array ring's top-right pin to the shift region, its top-left pin to the pair
-    zv(top, b["VSS"][1], s["VSS"][1], 64.0)
-    zv(top, p["VSS"][0], b["VSS"][0], 64.5)
+    zroute(top, b["VSS"][1], s["VSS"][1], 64.0, False)
+    zroute(top, p["VSS"][0], b["VSS"][0], 64.5, False)
     # ports, labelled on the top cell's own metal
     for net, pt in (("VIN", p["VIN"][0]), ("VTH", p["VTH"][0]), ("OUT", s["OUT"][0]), ("VDDL", s["VDDL"][0])):
         via(top, pt[0], pt[1], 3, 4, pad=0.4)
