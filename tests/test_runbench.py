@@ -3,6 +3,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import runbench  # noqa: E402
@@ -56,3 +58,9 @@ def test_extracted_top_takes_flat_inner_names(tmp_path):
                            "X0 VG VDDL XS_X VSS sg13_hv_nmos w=0.6u l=0.6u\n.ends\n")
     assert text.count(".subckt icefall_sense") == 0
     assert "v(xdut1.xs_x)" in text and "v(xdut8.xs_x)" in text and "xs.x" not in text
+
+
+def test_extracted_top_without_the_inner_net_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no net xs_x"):
+        _deck(tmp_path, ".subckt icefall_sense VIN VTH OUT VDDH VDDL VSS\n"
+                        "X0 VG VDDL XS_Y VSS sg13_hv_nmos w=0.6u l=0.6u\n.ends\n")

@@ -67,20 +67,42 @@ def scale_tran(line, f):
 BLOCK_NET = re.compile(r"\b(xdut\d*)\.(x[a-z0-9]+)\.([a-z0-9_]+)", re.I)
 
 
+def top_body(text):
+    """The lines of `.subckt icefall_sense` in a netlist, or None where it has none."""
+    m = re.search(r"^\s*\.subckt\s+icefall_sense\b(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    return m.group(1) if m else None
+
+
 def netlist_kind(text):
     """'blocks' (the five leaf blocks, no top), 'hier' (icefall_sense made of block instances)
     or 'flat' (icefall_sense extracted from the layout, devices only)."""
-    m = re.search(r"^\s*\.subckt\s+icefall_sense\b(.*?)^\s*\.ends", text, re.I | re.M | re.S)
-    if not m:
+    body = top_body(text)
+    if body is None:
         return "blocks"
-    body = m.group(1)
     return "hier" if re.search(r"^\s*x\S*\s.*\bicefall_(bias|pair|gain|shift|out)\b", body, re.I | re.M) else "flat"
+
+
+def flat_nets(text):
+    """Lower-case node names of the extracted icefall_sense (its ports and every device or
+    capacitor terminal), to check the deck's inner-net references against."""
+    nets = set()
+    for line in top_body(text).splitlines():
+        nets.update(t.lower() for t in line.split() if "=" not in t)
+    return nets
 
 
 def deck_text(deck, header, netlist, f, extra):
     lines = deck.read_text().splitlines()
     ntext = pathlib.Path(netlist).read_text()
     kind = netlist_kind(ntext)
+    if kind == "flat":
+        # an inner net that the extraction does not hold would leave a .ic or a probe without
+        # effect or figure: fail instead
+        nets = flat_nets(ntext)
+        missing = sorted({f"{b}_{c}".lower() for _, b, c in BLOCK_NET.findall("\n".join(lines))}
+                         - nets)
+        if missing:
+            raise SystemExit(f"runbench: the extracted netlist has no net {', '.join(missing)}")
     out = [lines[0], f".include {header}", f".include {netlist}"]
     if "sg13g2_inv_1" not in ntext:
         out.append(f".include {STDCELL}")
