@@ -3,12 +3,23 @@ regions (bias.py, pair.py, shift.py): the kit's PCells placed one at a time, and
 vias, guard rings and pins drawn by hand. Units are um; every coordinate is snapped to the 5 nm
 grid. Metals 1 to 3 are the blocks' own; Metals 4 and 5 belong to the top cell."""
 import os
+import shutil
 import sys
+import tempfile
 
 P = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [P, P + "/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+
+# The kit's PCell library writes each preprocessed PCell module to a fixed name in the temporary
+# folder and deletes it after loading, so two layouts drawn at once (signoff builds its faults in
+# parallel) remove each other's files. Give this run a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="icefall_layout_")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 LY = db.Layout()
 LY.technology_name = "sg13g2"

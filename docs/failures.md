@@ -151,3 +151,10 @@ whole, and in the extracted sign-off runs; 2026-12-23.
     devices cannot lower an independent spread, so the schematic's full-mismatch figure of the
     first landing (1.70 mV) was low for a cause that was not found; the extracted figure is the
     one kept. The row (mean + 3 sigma within 18 mV) holds either way.
+29. **Fault build failed in CI: a PCell module deleted under another build.** In the CI run of
+    commit 1f82118 the keeper fault's `make layout` stopped with FileNotFoundError on
+    /tmp/via_stack_code_pre.py: the kit's PCell library writes each preprocessed PCell module to
+    a fixed name in the temporary folder and deletes it once loaded, and signoff built both
+    faults' layouts at once. Fix: layout/kit.py gives each run a temporary folder of its own
+    while the library loads; four `make layout` runs started together all finished, with the
+    same GDS as before.
