@@ -127,6 +127,30 @@ def deck_text(deck, header, netlist, f, extra):
     return "\n".join(out) + "\n"
 
 
+class RunFailed(Exception):
+    pass
+
+
+def simulate(d, text_for, deck="run.sp"):
+    """Write the deck text_for(f, extra) into folder d and run it through ATTEMPTS until one
+    finishes. Returns (attempt number, description, log); raises RunFailed on any other
+    ngspice error or when every attempt stops."""
+    for k, (f, extra) in enumerate(ATTEMPTS, 1):
+        how = f"max step x{f}" + (f", .option {extra}" if extra else "")
+        (d / deck).write_text(text_for(f, extra))
+        p = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True)
+        log = p.stdout + p.stderr
+        (d / f"ngspice_{k}.log").write_text(log)
+        if STALL.search(log):
+            print(f"* runbench: attempt {k} stopped on 'timestep too small' ({how})")
+            continue
+        bad = [l for l in log.splitlines() if ERR.search(l) and not FIG.match(l)]
+        if p.returncode or bad:
+            raise RunFailed(f"ngspice failed ({p.returncode}) in {d}: {bad[:3]}")
+        return k, how, log
+    raise RunFailed(f"all {len(ATTEMPTS)} attempts stopped on 'timestep too small' in {d}")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("deck")
@@ -140,33 +164,23 @@ def main():
         return 2
     deck = ROOT / a.deck
     (d / ".spiceinit").write_text(spiceinit())
-    for k, (f, extra) in enumerate(ATTEMPTS, 1):
-        how = f"max step x{f}" + (f", .option {extra}" if extra else "")
-        (d / "run.sp").write_text(deck_text(deck, header, netlist, f, extra))
-        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
-        log = p.stdout + p.stderr
-        (d / f"ngspice_{k}.log").write_text(log)
-        if STALL.search(log):
-            print(f"* runbench: attempt {k} stopped on 'timestep too small' ({how})")
-            continue
-        bad = [l for l in log.splitlines() if ERR.search(l) and not FIG.match(l)]
-        if p.returncode or bad:
-            print(f"runbench: ngspice failed ({p.returncode}): {bad[:3]}", file=sys.stderr)
-            return 1
-        figs = [l for l in log.splitlines() if FIG.match(l)]
-        if not figs and not a.post:
-            print("runbench: the deck printed no figure", file=sys.stderr)
-            return 1
-        print(f"* runbench: attempt {k} of {len(ATTEMPTS)} finished ({how})")
-        if figs:
-            print("\n".join(figs))
-        sys.stdout.flush()
-        if a.post:
-            q = subprocess.run(a.post, shell=True, cwd=ROOT)
-            return q.returncode
-        return 0
-    print(f"runbench: all {len(ATTEMPTS)} attempts stopped on 'timestep too small'", file=sys.stderr)
-    return 1
+    try:
+        k, how, log = simulate(d, lambda f, extra: deck_text(deck, header, netlist, f, extra))
+    except RunFailed as e:
+        print(f"runbench: {e}", file=sys.stderr)
+        return 1
+    figs = [l for l in log.splitlines() if FIG.match(l)]
+    if not figs and not a.post:
+        print("runbench: the deck printed no figure", file=sys.stderr)
+        return 1
+    print(f"* runbench: attempt {k} of {len(ATTEMPTS)} finished ({how})")
+    if figs:
+        print("\n".join(figs))
+    sys.stdout.flush()
+    if a.post:
+        q = subprocess.run(a.post, shell=True, cwd=ROOT)
+        return q.returncode
+    return 0
 
 
 if __name__ == "__main__":

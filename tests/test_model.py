@@ -1,0 +1,149 @@
+"""The Verilog-A model (model/icefall_sense.va) against its own equations, on ideal sources.
+
+OpenVAF compiles it into the test's folder; ngspice runs a 100 V/s ramp up and down (the trip
+bench's) and a 50 mV-overdrive step, with a card of known parameters; tools/trip.py reads the
+ramp. Also the bench's deck rewriting (tools/modelbench.py) and the model's continuous-time
+form.
+"""
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+import modelbench  # noqa: E402
+
+VA = ROOT / "model" / "icefall_sense.va"
+VOS, HYS, TAU_R, TAU_F = 2e-3, 30e-3, 2e-6, 1e-6
+IH0, IH1, IL0, IL1 = 0.20e-6, 0.18e-6, 0.04e-6, 0.01e-6
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    d = tmp_path_factory.mktemp("osdi")
+    p = subprocess.run(["openvaf", str(VA), "-o", str(d / "m.osdi")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return d / "m.osdi"
+
+
+def card(vos=VOS, hys=HYS):
+    h = fit.card_hys(hys)
+    return (f".model dut icefall_sense_va vos1={vos} vos2={vos} vos3={vos} hys1={h} hys2={h} hys3={h}"
+            f" tau_r={TAU_R} tau_f={TAU_F} ih0={IH0} ih1={IH1} il0={IL0} il1={IL1}")
+
+
+def ngspice(d, osdi, body):
+    (d / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    (d / "run.sp").write_text(body)
+    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    assert p.returncode == 0 and not re.search(r"^error", log, re.M | re.I), log
+    return log
+
+
+def figs(log):
+    return {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M)}
+
+
+@pytest.mark.parametrize("vthr", [1.0, 1.75, 2.5])
+def test_trips_are_threshold_offset_and_half_the_hysteresis(tmp_path, osdi, vthr):
+    ngspice(tmp_path, osdi, f"""model ramp
+{card()}
+VH vddh 0 PWL(0 0 10u 3.3)
+VL vddl 0 PWL(0 0 10u 1.2)
+VS vs 0 PWL(0 {vthr - 0.08} 200u {vthr - 0.08} 1.8m {vthr + 0.08} 3.4m {vthr - 0.08})
+VT vt 0 {vthr}
+RS vs vin 100k
+RT vt vth 100k
+N1 vin vth out vddh vddl 0 dut
+.control
+tran 1u 3.4m 0 2u
+write trip.raw v(vs) v(out)
+.endc
+.end
+""")
+    p = subprocess.run([sys.executable, str(ROOT / "tools" / "trip.py"), str(tmp_path / "trip.raw"),
+                        "--vddl", "1.2", "--vthr", str(vthr), "--tstop", "3.4e-3"], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    f = figs(p.stdout)
+    # the card's hysteresis is fit.card_hys(HYS): its folded trips are HYS apart. Within 0.3 mV:
+    # the record's points are 0.2 mV apart (2 us at 100 V/s), and OUT lags the decision by
+    # tau*ln 2 (0.14 mV of ramp at tau 2 us)
+    assert abs(f["trip_rise_v"] - (vthr + VOS + HYS / 2)) < 0.3e-3, f
+    assert abs(f["trip_fall_v"] - (vthr + VOS - HYS / 2)) < 0.3e-3, f
+
+
+def test_step_delay_is_tau_ln2_per_edge_and_currents_follow_the_state(tmp_path, osdi):
+    vthr = 1.75
+    lo, hi = vthr + VOS - HYS / 2 - 0.05, vthr + VOS + HYS / 2 + 0.05
+    log = ngspice(tmp_path, osdi, f"""model step
+{card()}
+VH vddh 0 PWL(0 0 10u 3.3)
+VL vddl 0 PWL(0 0 10u 1.2)
+VS vin 0 PWL(0 {lo} 100u {lo} 100.1u {hi} 200u {hi} 200.1u {lo})
+VT vth 0 {vthr}
+N1 vin vth out vddh vddl 0 dut
+.control
+tran 10n 300u 0 20n
+meas tran tr when v(out)=0.6 rise=1
+meas tran tf when v(out)=0.6 fall=1
+meas tran ihl find i(VH) at=90u
+meas tran ihh find i(VH) at=190u
+meas tran ill find i(VL) at=90u
+meas tran ilh find i(VL) at=190u
+meas tran voh find v(out) at=190u
+let dr = tr - 100.05u
+let df = tf - 200.05u
+print dr df ihl ihh ill ilh voh
+.endc
+.end
+""")
+    f = figs(log)
+    # from the input's crossing (mid-edge, within 50 ns) to OUT at VDDL/2: tau*ln 2
+    assert abs(f["dr"] - TAU_R * math.log(2)) < 0.06e-6
+    assert abs(f["df"] - TAU_F * math.log(2)) < 0.06e-6
+    # sources report the current into their + terminal: the model draws -i
+    assert abs(-f["ihl"] - IH0) < 1e-9 and abs(-f["ihh"] - IH1) < 1e-9
+    assert abs(-f["ill"] - IL0) < 1e-9 and abs(-f["ilh"] - IL1) < 1e-9
+    assert abs(f["voh"] - 1.2) < 1e-3
+
+
+def test_fold_solution_is_consistent():
+    for h in (20e-3, 30e-3, 45e-3):
+        c = fit.card_hys(h)
+        assert abs(c - 2 * fit.fold(c) - h) < 1e-9
+
+
+def test_model_is_continuous_time_only():
+    text = re.sub(r"//.*", "", VA.read_text())
+    for fn in ("cross", "timer", "transition", "idtmod", "absdelay", "above", "last_crossing"):
+        assert not re.search(rf"\b{fn}\s*\(", text), fn
+
+
+def test_model_deck_replaces_the_dut_once(tmp_path):
+    text = modelbench.model_deck(modelbench.DECK, "/h/header.spice", "icefall_sense_tt", 1.0, None)
+    assert "NDUT vin vth out vddh vddl 0 icefall_sense_tt" in text
+    assert not re.search(r"^\s*xdut", text, re.M | re.I)
+    assert "cells/icefall_sense.sp" not in text
+    assert modelbench.with_vthr(text, 1.75).count(".param vthr=1.75") == 1
+
+
+def test_model_deck_without_a_dut_fails(tmp_path):
+    deck = tmp_path / "nodut.sp"
+    deck.write_text("title\nV1 a 0 1\n.end\n")
+    with pytest.raises(SystemExit):
+        modelbench.model_deck(deck, "/h/header.spice", "icefall_sense_tt", 1.0, None)
+
+
+def test_bench_without_signoff_environment_fails():
+    env = {"PATH": os.environ.get("PATH", "")}
+    p = subprocess.run([sys.executable, str(ROOT / "tools" / "modelbench.py")], capture_output=True,
+                       text=True, env=env, cwd=ROOT)
+    assert p.returncode != 0
