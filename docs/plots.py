@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""The datasheet's curves, docs/plot_*.png, from docs/data/*.csv alone (make plots).
+
+    python3 docs/plots.py [OUTDIR]   (with matplotlib: `make plots` uses build/plot-venv)
+
+OUTDIR defaults to docs/ (the committed PNGs); CI draws into a folder of the build instead.
+
+Each CSV starts with a '#' line naming the command, date and commit that made it (make curves,
+make signoff-data); for each PNG this prints that line, for the datasheet's captions. A missing
+file, first line, column or number fails (exit 1); nothing is drawn from a partial file.
+
+    plot_trip.png        trips minus VTH against VTH, tt         data/trip_vs_vth.csv
+    plot_hysteresis.png  hysteresis over corners, range, samples data/signoff_values.csv
+    plot_delay.png       delay against overdrive, VTH 1.75 V     data/delay_vs_od.csv
+    plot_idd.png         supply current against temperature      data/idd_vs_temp.csv
+"""
+import csv
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+DOCS = pathlib.Path(__file__).resolve().parent
+DATA = DOCS / "data"
+OUTDIR = DOCS
+SIZE = (6.4, 4.2)  # inches at 100 dpi: 640 x 420 pixels
+DPI = 100
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+COLOUR = {"tt": "#1f6fb4", "ss_cold": "#2e9a4a", "ff_hot": "#c8442d"}
+plt.rcParams.update({"font.size": 9, "axes.titlesize": 10, "legend.fontsize": 8,
+                     "axes.grid": True, "grid.alpha": 0.3})
+
+
+def fail(msg):
+    print(f"plots: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def load(name, need):
+    """(first line, rows) of docs/data/NAME; each row a dict, the columns of need as floats."""
+    p = DATA / name
+    if not p.is_file():
+        fail(f"{p} is missing (make curves, make signoff-data)")
+    lines = p.read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        fail(f"{p}: its first line does not say where it came from")
+    rows = list(csv.DictReader(lines[1:]))
+    if not rows:
+        fail(f"{p}: no data")
+    for i, r in enumerate(rows, 3):
+        for k in need:
+            try:
+                r[k] = float(r[k])
+            except (KeyError, TypeError, ValueError):
+                fail(f"{p}, line {i}: no number in column {k!r}")
+    return lines[0].lstrip("# ").strip(), rows
+
+
+def save(fig, name, sources):
+    out = OUTDIR / name
+    fig.savefig(out, dpi=DPI, metadata={"Software": None})
+    plt.close(fig)
+    print(f"{out}:")
+    for s in sources:
+        print(f"  {s}")
+
+
+def corner_label(corner, r):
+    """'ss_cold: ss, 0 C, VDDH 3.0 V' from a row's conditions."""
+    proc = corner.split("_")[0]
+    return f"{corner} ({proc}, {r['temp']:g} °C, VDDH {r['vdd']:.1f} V)"
+
+
+def trip():
+    src, rows = load("trip_vs_vth.csv", ["vthr", "trip_rise_v", "trip_fall_v", "offset_mv", "temp", "vdd"])
+    rows.sort(key=lambda r: r["vthr"])
+    if {r["corner"] for r in rows} != {"tt"}:
+        fail("trip_vs_vth.csv: runs other than tt")
+    x = [r["vthr"] for r in rows]
+    up = [(r["trip_rise_v"] - r["vthr"]) * 1e3 for r in rows]
+    dn = [(r["trip_fall_v"] - r["vthr"]) * 1e3 for r in rows]
+    mid = [r["offset_mv"] for r in rows]
+    fig, ax = plt.subplots(figsize=SIZE, layout="constrained")
+    ax.fill_between(x, dn, up, color=COLOUR["tt"], alpha=0.12, lw=0,
+                    label="hysteresis band (its width in mV above)")
+    ax.plot(x, up, "^-", color=COLOUR["tt"], label="rising trip − VTH (OUT goes high)")
+    ax.plot(x, dn, "v-", color="#6a3d9a", label="falling trip − VTH (OUT goes low)")
+    ax.plot(x, mid, "o--", color="0.35", ms=4, label="offset: midpoint − VTH")
+    for xi, u, d in zip(x, up, dn):
+        ax.annotate(f"{u - d:.1f}", (xi, u), xytext=(0, 6), textcoords="offset points",
+                    ha="center", fontsize=7, color="0.3")
+    ax.set_xlabel("threshold VTH (V)")
+    ax.set_ylabel("trip point − VTH (mV)")
+    ax.set_ylim(-25, 25)
+    ax.set_xticks(x)
+    r0 = rows[0]
+    ax.set_title(f"Trip points against VTH: tt, {r0['temp']:g} °C, VDDH {r0['vdd']:g} V, "
+                 f"100 V/s ramps, extracted", loc="left")
+    ax.legend(loc="lower left", ncols=2)
+    save(fig, "plot_trip.png", [f"data/trip_vs_vth.csv: {src}"])
+
+
+WHERE = re.compile(r"^(\S+)((?:\s+\w+=[-+0-9.e]+)*)(?:\s+sample\s+(\d+))?$")
+
+
+def parse_where(w):
+    m = WHERE.match(w.strip())
+    if not m:
+        fail(f"signoff_values.csv: cannot read the place {w!r}")
+    cond = dict(kv.split("=") for kv in m.group(2).split())
+    return m.group(1), {k: float(v) for k, v in cond.items()}, m.group(3)
+
+
+def hysteresis():
+    src, rows = load("signoff_values.csv", ["value"])
+    nominal, ranged, samples = {}, [], []
+    for r in rows:
+        if r["row"] not in ("hysteresis", "hysteresis_range", "hysteresis_mismatch"):
+            continue
+        if r["unit"] != "mV":
+            fail(f"signoff_values.csv: row {r['row']} in {r['unit']!r}, not mV")
+        corner, cond, sample = parse_where(r["where"])
+        if corner not in CORNERS or "vthr" not in cond:
+            fail(f"signoff_values.csv: unexpected place {r['where']!r}")
+        if r["row"] == "hysteresis":
+            nominal[(corner, cond["vthr"])] = r["value"]
+        elif r["row"] == "hysteresis_range":
+            ranged.append((corner, cond, r["value"]))
+        else:
+            if sample is None:
+                fail(f"signoff_values.csv: a mismatch value without its sample: {r['where']!r}")
+            samples.append((corner, cond["vthr"], r["value"]))
+    if not nominal or not ranged or not samples:
+        fail("signoff_values.csv: hysteresis, hysteresis_range or hysteresis_mismatch is missing")
+    dx = {"tt": -0.07, "ss_cold": 0.0, "ff_hot": 0.07}
+    fig, ax = plt.subplots(figsize=SIZE, layout="constrained")
+    ax.axhspan(15, 45, color="0.5", alpha=0.06, lw=0)
+    for lim in (15, 45):
+        ax.axhline(lim, color="0.4", lw=0.8, ls=":")
+    ax.text(0.86, 45.6, "limits 15 and 45 mV", fontsize=7, color="0.3")
+    for c in CORNERS:
+        pts = sorted((v, h) for (cc, v), h in nominal.items() if cc == c)
+        ax.plot([v + dx[c] for v, _ in pts], [h for _, h in pts], "o-", color=COLOUR[c], ms=5, label=c)
+        s = [(v, h) for cc, v, h in samples if cc == c]
+        ax.plot([v + dx[c] for v, _ in s], [h for _, h in s], "_", color=COLOUR[c], ms=7, alpha=0.55)
+        g = [(cond["vthr"], h) for cc, cond, h in ranged if cc == c]
+        ax.plot([v + dx[c] + 0.03 for v, _ in g], [h for _, h in g], "D", mfc="none", color=COLOUR[c], ms=4)
+    # the marker key, in grey: one entry for each kind of point
+    n = {len([1 for cc, v, _ in samples if cc == c and v == vv]) for c, vv, _ in samples}
+    if len(n) != 1:
+        fail(f"signoff_values.csv: mismatch sample counts differ between places: {sorted(n)}")
+    ax.plot([], [], "o-", color="0.4", ms=5, label="each corner as locked")
+    ax.plot([], [], "_", color="0.4", ms=7, label=f"{n.pop()} mismatch samples each")
+    ax.plot([], [], "D", mfc="none", color="0.4", ms=4, label="ss/ff process at VDDH 3.0/3.6 V, 0/70 °C")
+    lo = min([*nominal.values(), *(h for *_, h in samples), *(h for *_, h in ranged)])
+    hi = max([*nominal.values(), *(h for *_, h in samples), *(h for *_, h in ranged)])
+    ax.set_xlabel("threshold VTH (V)")
+    ax.set_ylabel("hysteresis: rising − falling trip (mV)")
+    ax.set_xticks(sorted({v for _, v in nominal}))
+    ax.set_xlim(0.8, 2.95)
+    ax.set_ylim(10, 50)
+    ax.set_title(f"Hysteresis over corners, range and mismatch (extracted): {lo:.1f} to {hi:.1f} mV",
+                 loc="left")
+    fig.legend(loc="outside lower center", ncols=3, fontsize=7)
+    save(fig, "plot_hysteresis.png", [f"data/signoff_values.csv: {src}"])
+
+
+def delay():
+    src, rows = load("delay_vs_od.csv", ["od", "tpd_rise_us", "tpd_fall_us", "temp", "vdd", "vthr"])
+    fig, ax = plt.subplots(figsize=SIZE, layout="constrained")
+    seen = sorted({r["corner"] for r in rows}, key=lambda c: CORNERS.index(c) if c in CORNERS else 9)
+    for c in seen:
+        rs = sorted((r for r in rows if r["corner"] == c), key=lambda r: r["od"])
+        od = [r["od"] * 1e3 for r in rs]
+        col = COLOUR.get(c, "k")
+        ax.plot(od, [r["tpd_rise_us"] for r in rs], "^-", color=col,
+                label=f"{corner_label(c, rs[0])}, rising")
+        ax.plot(od, [r["tpd_fall_us"] for r in rs], "v--", color=col, label=f"{c}, falling")
+    vth = {r["vthr"] for r in rows}
+    if len(vth) != 1:
+        fail("delay_vs_od.csv: more than one threshold")
+    ax.set_xlabel("overdrive beyond the trip point (mV)")
+    ax.set_ylabel("delay, VIN pin to OUT at VDDL/2 (µs)")
+    ax.set_xlim(0, 105)
+    ax.set_ylim(0, None)
+    ax.set_title(f"Delay against overdrive: VTH {vth.pop():g} V, 100 kΩ source, 100 ns steps, extracted",
+                 loc="left")
+    ax.legend(loc="upper right", fontsize=7)
+    save(fig, "plot_delay.png", [f"data/delay_vs_od.csv: {src}"])
+
+
+def idd():
+    need = ["temp", "vdd", "vddl", "vddh_ua_hi", "vddl_ua_hi", "vddh_ua_lo", "vddl_ua_lo"]
+    src, rows = load("idd_vs_temp.csv", need)
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=SIZE, layout="constrained")
+    seen = sorted({r["corner"] for r in rows}, key=lambda c: CORNERS.index(c) if c in CORNERS else 9)
+    for c in seen:
+        rs = sorted((r for r in rows if r["corner"] == c), key=lambda r: r["temp"])
+        t = [r["temp"] for r in rs]
+        col = COLOUR.get(c, "k")
+        lab = f"{c.split('_')[0]}: VDDH {rs[0]['vdd']:.1f} V, VDDL {rs[0]['vddl']:.2f} V"
+        a1.plot(t, [r["vddh_ua_hi"] for r in rs], "o-", color=col, label=lab)
+        a1.plot(t, [r["vddh_ua_lo"] for r in rs], "s--", color=col, mfc="none")
+        a2.plot(t, [r["vddl_ua_hi"] * 1e3 for r in rs], "o-", color=col)
+        a2.plot(t, [r["vddl_ua_lo"] * 1e3 for r in rs], "s--", color=col, mfc="none")
+    a1.set_title("from VDDH", fontsize=9)
+    a2.set_title("from VDDL (load inverter not counted)", fontsize=9)
+    a1.set_ylabel("idle current (µA)")
+    a2.set_ylabel("idle current (nA)")
+    for a in (a1, a2):
+        a.set_xlabel("temperature (°C)")
+        a.set_xticks(sorted({r["temp"] for r in rows}))
+        a.set_ylim(0, None)
+    fig.suptitle("Supply current against temperature, VTH 1.75 V, VIN ±100 mV, extracted", fontsize=10,
+                 x=0.01, ha="left")
+    a1.plot([], [], "o-", color="0.4", label="OUT high (VIN 100 mV above)")
+    a1.plot([], [], "s--", color="0.4", mfc="none", label="OUT low (VIN 100 mV below)")
+    fig.legend(loc="outside lower center", ncols=3, fontsize=7)
+    save(fig, "plot_idd.png", [f"data/idd_vs_temp.csv: {src}"])
+
+
+def main():
+    global OUTDIR
+    if len(sys.argv) > 2:
+        fail("usage: plots.py [OUTDIR]")
+    if len(sys.argv) == 2:
+        OUTDIR = pathlib.Path(sys.argv[1]).resolve()
+        OUTDIR.mkdir(parents=True, exist_ok=True)
+    trip()
+    hysteresis()
+    delay()
+    idd()
+
+
+if __name__ == "__main__":
+    main()
