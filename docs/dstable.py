@@ -61,7 +61,8 @@ def main(argv):
         except ValueError:
             raise SystemExit(f"dstable: unreadable value {rec}")
         vals.setdefault(rec["row"], {}).setdefault(c, []).append(v)
-    out = [f"Figures of {run}; least .. greatest over each row's conditions at that corner.", "",
+    out = [f"From docs/data/signoff_values.csv ({run}); least .. greatest over each row's conditions at",
+           "that corner; – where the row does not run at that corner.", "",
            "| row | of | limit | tt | ss_cold | ff_hot |", "|---|---|---|---|---|---|"]
     for origin, r in rows():
         got = vals.get(r["name"])
@@ -89,7 +90,7 @@ def main(argv):
         print(f"dstable: the table of {SHEET.name} matches {src.relative_to(ROOT)}")
         return 0
     SHEET.write_text(new)
-    print(f"dstable: {len(out) - 4} rows written into {SHEET.relative_to(ROOT)}")
+    print(f"dstable: {sum(l.startswith('| ') for l in out) - 1} rows written into {SHEET.relative_to(ROOT)}")
     return 0
 
 

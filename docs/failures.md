@@ -158,3 +158,41 @@ whole, and in the extracted sign-off runs; 2026-12-23.
     faults' layouts at once. Fix: layout/kit.py gives each run a temporary folder of its own
     while the library loads; four `make layout` runs started together all finished, with the
     same GDS as before.
+
+## Model, receiver logic and datasheet (issue of the model, logic and datasheet)
+Runs of 2026-12-24 through `signoff sim` and the block benches, on the drawn comparator of
+commit ec001ee (unchanged since).
+30. **The plan's hysteresis feedback had the wrong sign.** The issue writes the model's
+    comparison as VIN − VTH − offset − hyst·(s − ½). With s = 0 that moves the rising trip down
+    to VTH − hyst/2 and with s = 1 the falling trip up: negative feedback, under which s follows
+    VIN linearly across hyst and no hysteresis is left. Fix: the model uses + hyst·(s − ½)
+    (model/icefall_sense.va says why); tests/test_model.py holds the trips at VTH + offset ±
+    hyst/2.
+31. **A smooth decision folds the trips inward.** s is driven by (1 + tanh(d/vsm))/2 inside a
+    positive feedback of gain hyst/(2·vsm); the output snaps at the fold of that curve, not at
+    d = 0, so each trip lands inside the band by vsm·atanh(r) + hyst·(1 − r)/2 with
+    r = sqrt(1 − 2·vsm/hyst): 0.37 mV at vsm 0.1 mV and 27 mV (2.5 mV at vsm 1 mV). Found by
+    analysis before the first model run. Fix: vsm = 0.1 mV, and model/fit.py writes the card's
+    hysteresis so that its folded trips are the block's (fit.card_hys). At tt the model bench
+    gave 0.56 mV worst with a trial card of hysteresis typed in by hand near the block's (29.0,
+    27.6 and 27.0 mV, no fold correction), 0.16 mV with the fitted card.
+32. **The review's VIN range, 0 V to VDDH, overstresses the input pair at VDDH 3.6 V.** The
+    input devices' gates sit over the grounded body (sg13_hv rating 3.3 V gate to any
+    terminal). A scratch copy of the soa bench with VIN (and VTH) at 3.6 V, run on the schematic
+    through tools/spicerun.py at tt, ss_cold and ff_hot, gave peak ratio 1.092 (xp.xm1a / xm2a,
+    gate to body 3.603 V); at 3.3 V, 1.0008. Fix: the datasheet gives VIN and VTH an absolute
+    maximum of 3.2 V whatever VDDH, held by a new row of the project's own, soa_inputs
+    (benches/soa_inputs.sp: each input and both at 3.2 V, with VDDH up and while it is 0):
+    ratio 0.9705 at every corner. The circuit is unchanged; an input divider or clamp would cost
+    the current that the design has no divider to save.
+33. **The receiver's first floorplan lost a row.** CORE_AREA 20 20 124 124 snapped to 26 rows
+    (98.28 um), under the 100 um that the platform's power ring wants. Fix: the core given on
+    the cells' grid (sites 0.48 um, rows 3.78 um), 27 rows, 100.80 x 102.06 um.
+34. **The model's OSDI does not reach a command bench.** `signoff help spec` says that [spice]
+    applies to all simulations; a command bench that printed its environment and folder got the
+    header (models, options, temperature, parameters) and the netlist, but no OSDI line in the
+    header, no SIGNOFF_* variable naming it and no .spiceinit (how deck benches get it was not
+    looked at: the project has none). Fix, in the project: tools/modelbench.py reads the
+    configuration's spice.osdi and loads each file in the model runs' .spiceinit, and fails
+    when the key is empty or a file is missing. Not a pending item: the row is judged by
+    signoff as it stands.

@@ -49,7 +49,11 @@ hysteresis_drawn and the area goal).
 | L3 | the range between the locked corners is never simulated | row hysteresis_range (project's own): ss_cold and ff_hot process with VDDH 3.0 and 3.6 V, 0 and 70 C, VTH 1.0 and 2.5 V | that row in the layout sign-off run, extracted | 24.19 mV (ff, 3.6 V, 0 C, VTH 2.5) to 33.27 mV (ss, 3.0 V, 70 C, VTH 1.0), 16 values, limit 15 to 45: met |
 | L4 | supply current judged at typical only | row supply_current_corners (project's own): at most 1.0 uA at every corner | that row, extracted | tt 0.270, ss_cold 0.181, ff_hot 0.468 uA: met |
 | L5 | hysteresis judged without mismatch | row hysteresis_mismatch (project's own): every one of 30 fixed-seed samples at every corner, VTH 1.0 and 2.5 V, 15 to 45 mV | that row, extracted (180 values) | least 19.40 mV (ss_cold, VTH 2.5, sample 25), greatest 36.04 mV (ff_hot, VTH 1.0): met; least per cell tt 23.11 / 21.23, ss_cold 21.39 / 19.40, ff_hot 26.44 / 24.63 mV (VTH 1.0 / 2.5) |
-| L6 | the soa margin is 3 % | none (met); the extracted run must keep it, and the datasheet states VIN's range (0 V to VDDH) with that case | soa row and vin0_margin row, extracted | soa peak ratio 0.9685 (ss_cold; schematic 0.968), 0.9548 tt, 0.9335 ff_hot; VIN-0 margin 0.404 V (ss_cold; schematic 0.404). The datasheet comes with the next issue (signoff/pending) |
+| L6 | the soa margin is 3 % | none to the circuit (met). The datasheet states the inputs' range: VIN and VTH 0 V to 3.2 V whatever VDDH, not 0 V to VDDH, which overstresses the input pair's gate-to-body at VDDH 3.6 V (docs/failures.md, item 32); row soa_inputs (project's own) holds the 3.2 V case | soa row, vin0_margin row and soa_inputs row, extracted; the final sign-off run | soa peak ratio 0.9685 (ss_cold; schematic 0.968), 0.9548 tt, 0.9335 ff_hot; VIN-0 margin 0.404 V (ss_cold; schematic 0.404); soa_inputs 0.9705 at every corner (sign-off run of 17644d6); the 3.6 V case 1.092 in a scratch run on the schematic (not kept). docs/datasheet.md, Pins, states the range with the VIN-at-0 V case |
+
+"Final sign-off run" means `signoff run signoff/icefall_sense.toml -v` on 2026-12-24 at commit
+17644d6 (SIGNOFF PASS, every row met, with the model, the receiver and the L6 row), on a clean
+clone of that commit.
 
 ## Timing (R9)
 
@@ -61,3 +65,6 @@ hysteresis_drawn and the area goal).
 | the layout run (drc, lvs, pex and three trip runs), commit 532525b | signoff run, this machine, 8 cores | 9 s |
 | the layout sign-off run (224 runs on the extracted netlist plus the two faults), commit 532525b | signoff run, this machine, 8 cores | 3 min 39 s |
 | the CI run (.ci/run on a clean clone of commit caf1f62 beside ../shared, empty HOME, CI=true; apt and pip installs, pytest, the layout, both configurations) | this machine, 8 cores | 4 min 2 s (pytest 28 passed; layout SIGNOFF PASS; SIGNOFF OPEN, model_trips pending); not measured on 2 cores |
+| the final sign-off run (227 bench runs, the model bench's 3 corners, the receiver's bench and flow, four faults), commit 17644d6 | signoff run, this machine, 8 cores | 4 min 36 s |
+| the curve runs (`make curves CURVE_J=8`: 35 trip, 12 idd and 18 delay_od runs), commit 17644d6 | signoff sim, this machine, 8 cores | 1 min 48 s |
+| the receiver's flow alone (flow/run.py: ORFS 42 s, KLayout DRC 43 s) | the final sign-off run, 2 cores | 1 min 25 s |
