@@ -85,6 +85,18 @@ def python_with_klayout():
     fail("no Python with the klayout module (set PYTHON_EXE)")
 
 
+def python_with_yaml():
+    """A Python that imports yaml, for ORFS's own scripts (its Makefile runs scripts/defaults.py
+    with PYTHON_EXE, which imports yaml); the project's PYTHON_EXE, KLayout's, may lack it."""
+    for exe in (os.environ.get("PYTHON_EXE"), shutil.which("python3"), "/usr/bin/python3"):
+        if not exe:
+            continue
+        probe = subprocess.run([exe, "-c", "import yaml"], capture_output=True)
+        if probe.returncode == 0:
+            return exe
+    fail("no Python with the yaml module for ORFS's scripts (python3-yaml)")
+
+
 def run_flow(out, log):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -97,7 +109,7 @@ def run_flow(out, log):
         shutil.rmtree(out / kind / PLATFORM / DESIGN / VARIANT, ignore_errors=True)
     cmd = ["make", "-f", str(Path(flow_home, "Makefile")),
            f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={out}",
-           f"NUM_CORES={NUM_CORES}", "finish"]
+           f"NUM_CORES={NUM_CORES}", f"PYTHON_EXE={python_with_yaml()}", "finish"]
     with open(log, "w") as fh:
         fh.write(" ".join(cmd) + "\n")
         fh.flush()

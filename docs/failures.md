@@ -196,3 +196,11 @@ commit ec001ee (unchanged since).
     configuration's spice.osdi and loads each file in the model runs' .spiceinit, and fails
     when the key is empty or a file is missing. Not a pending item: the row is judged by
     signoff as it stands.
+35. **The receiver's flow failed in CI.** CI on a clean clone of commit 944a3aa stopped the
+    rx_flow bench at ORFS's first synthesis step: its Makefile runs its scripts/defaults.py with
+    PYTHON_EXE, which imports yaml, and CI exports PYTHON_EXE as its own venv's Python (KLayout
+    and psutil for the layout script), which has no yaml; on the machine's shell PYTHON_EXE has
+    it, so the runs outside CI passed. Fix: flow/run.py hands ORFS a Python that imports yaml
+    (PYTHON_EXE, else python3, else /usr/bin/python3) and fails when none does; .ci/run
+    installs python3-yaml from Debian. With PYTHON_EXE set to CI's venv, flow/run.py then gave
+    the same figures as before.
