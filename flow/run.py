@@ -74,27 +74,17 @@ def agree(name, a, b, tol, sources):
         fail(f"{name}: {a} and {b} differ by more than {tol} ({sources})")
 
 
-def python_with_klayout():
-    """A Python that imports klayout.db, for the kit's run_drc.py."""
-    for exe in (os.environ.get("PYTHON_EXE"), sys.executable, shutil.which("python3")):
+def python_with(module, why):
+    """A Python that imports module: the project's PYTHON_EXE, else python3, else the system's.
+    The kit's run_drc.py needs klayout; ORFS's Makefile runs its scripts/defaults.py with
+    PYTHON_EXE, which imports yaml, and the project's PYTHON_EXE (KLayout's) may lack it."""
+    for exe in (os.environ.get("PYTHON_EXE"), sys.executable, shutil.which("python3"), "/usr/bin/python3"):
         if not exe:
             continue
-        probe = subprocess.run([exe, "-c", "import klayout.db"], capture_output=True)
+        probe = subprocess.run([exe, "-c", f"import {module}"], capture_output=True)
         if probe.returncode == 0:
             return exe
-    fail("no Python with the klayout module (set PYTHON_EXE)")
-
-
-def python_with_yaml():
-    """A Python that imports yaml, for ORFS's own scripts (its Makefile runs scripts/defaults.py
-    with PYTHON_EXE, which imports yaml); the project's PYTHON_EXE, KLayout's, may lack it."""
-    for exe in (os.environ.get("PYTHON_EXE"), shutil.which("python3"), "/usr/bin/python3"):
-        if not exe:
-            continue
-        probe = subprocess.run([exe, "-c", "import yaml"], capture_output=True)
-        if probe.returncode == 0:
-            return exe
-    fail("no Python with the yaml module for ORFS's scripts (python3-yaml)")
+    fail(f"no Python with the {module} module ({why})")
 
 
 def run_flow(out, log):
@@ -109,7 +99,7 @@ def run_flow(out, log):
         shutil.rmtree(out / kind / PLATFORM / DESIGN / VARIANT, ignore_errors=True)
     cmd = ["make", "-f", str(Path(flow_home, "Makefile")),
            f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={out}",
-           f"NUM_CORES={NUM_CORES}", f"PYTHON_EXE={python_with_yaml()}", "finish"]
+           f"NUM_CORES={NUM_CORES}", f"PYTHON_EXE={python_with('yaml', 'for ORFS; Debian python3-yaml')}", "finish"]
     with open(log, "w") as fh:
         fh.write(" ".join(cmd) + "\n")
         fh.flush()
@@ -218,7 +208,7 @@ def klayout_drc(gds, out):
     run_dir.mkdir(parents=True)
     # The flow's GDS carries each pin on the pin datatype (2) over its drawn shape (0), which
     # the deck's Pin rules read as they are: nothing is copied between datatypes.
-    cmd = [python_with_klayout(), str(deck), f"--path={gds}", f"--topcell={DESIGN}",
+    cmd = [python_with("klayout.db", "for the kit's run_drc.py; set PYTHON_EXE"), str(deck), f"--path={gds}", f"--topcell={DESIGN}",
            f"--run_dir={run_dir}", "--no_density", "--antenna", f"--density_thr={NUM_CORES}"]
     log = run_dir / "run_drc.log"
     with open(log, "w") as fh:

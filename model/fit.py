@@ -33,10 +33,13 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "model" / "params.inc"
 RUNS = ROOT / "build" / "fit"
-CORNERS = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}   # corner: its VDDH (the locked limits)
+sys.path.insert(0, str(ROOT / "tools"))
+from spicerun import corner as locked_corner  # noqa: E402  (a corner of the locked limits)
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
 VTHS = (1.0, 1.75, 2.5)
-VSM = 0.1e-3          # the model's default decision width (V), model/icefall_sense.va
-ROUT = 10e3           # the model's default output resistance (ohm)
+VSM = 0.1e-3          # the decision's width (V), written into each card
+ROUT = 10e3           # the output resistance (ohm), written into each card
 SIGNOFF = threading.Lock()   # signoff empties its run folder at each run: one at a time
 FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 
@@ -93,7 +96,7 @@ def _idd(corner):
 
 
 def fit(corner):
-    vdd = CORNERS[corner]
+    vdd = locked_corner(corner)["vdd"]       # the corner's VDDH
     b = run(corner, "benches/blocks/bias_startup.sp", {}, "bias")
     i0 = need(b, [f"i0_{round(vdd * 10)}_na"], "bias_startup")[0] * 1e-9
     rows = {}

@@ -34,7 +34,6 @@ DECK = ROOT / "benches" / "trip.sp"
 DELAY = ROOT / "benches" / "delay.sp"
 TPD = re.compile(r"^(tpd_rise_us|tpd_fall_us) = ([-+0-9.eE]+)\s*$", re.M)
 PARAMS = ROOT / "model" / "params.inc"
-TSTOP = "3.4e-3"
 DUT = re.compile(r"^\s*xdut\s", re.I)
 TRIP = re.compile(r"^(trip_rise_v|trip_fall_v) = ([-+0-9.eE]+)\s*$", re.M)
 
@@ -54,12 +53,9 @@ def with_vthr(text, vthr):
 def model_deck(deck, header, card, f, extra):
     """A bench deck with the model in place of the comparator (same sources, load, steps)."""
     src = deck.read_text().splitlines()
-    out = [src[0], f".include {header}", f".include {STDCELL}", f".include {PARAMS}"]
-    n = 0
-    ctl = False
+    body, n = [], 0
     for l in src[1:]:
-        low = l.lower().strip()
-        if low.startswith(".include") and "icefall_sense.sp" in low:
+        if l.lower().strip().startswith(".include") and "icefall_sense.sp" in l.lower():
             continue
         if DUT.match(l):
             tok = l.split()
@@ -67,23 +63,27 @@ def model_deck(deck, header, card, f, extra):
                 raise SystemExit(f"modelbench: unexpected DUT line in {deck.name}: {l}")
             l = "NDUT " + " ".join(tok[1:7]) + f" {card}"
             n += 1
-        if low.startswith(".control"):
-            ctl = True
-        elif low.startswith(".endc"):
-            ctl = False
-        if ctl and low.startswith("tran "):
-            l = runbench.scale_tran(l, f)
-        out.append(l)
-        if extra and low.startswith(".option"):
-            out.append(f".option {extra}")
+        body.append(l)
     if n != 1:
         raise SystemExit(f"modelbench: {deck.name} has {n} DUT lines, expected 1")
-    return "\n".join(out) + "\n"
+    head = [src[0], f".include {header}", f".include {STDCELL}", f".include {PARAMS}"]
+    return "\n".join(head + runbench.attempt_lines(body, f, extra)) + "\n"
+
+
+def tstop(deck):
+    """The stop time of the deck's (first) transient, in seconds, for tools/trip.py."""
+    for l in deck.read_text().splitlines():
+        tok = l.split()
+        if tok and tok[0].lower() == "tran" and len(tok) >= 3:
+            m = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(m|u|n)?s?", tok[2].lower())
+            if m:
+                return float(m.group(1)) * {None: 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}[m.group(2)]
+    raise SystemExit(f"modelbench: no tran line with a stop time in {deck.name}")
 
 
 def trips(d, vddl, vthr):
     q = subprocess.run([sys.executable, str(ROOT / "tools" / "trip.py"), str(d / "trip.raw"),
-                        "--vddl", str(vddl), "--vthr", str(vthr), "--tstop", TSTOP],
+                        "--vddl", str(vddl), "--vthr", str(vthr), "--tstop", str(tstop(DECK))],
                        capture_output=True, text=True)
     if q.returncode:
         raise runbench.RunFailed(f"trip.py failed on {d}: {q.stdout.strip()} {q.stderr.strip()}")
@@ -98,6 +98,10 @@ def main():
     ap.add_argument("--config", default="signoff/icefall_sense.toml")
     ap.add_argument("--vthr", default="1.0,1.75,2.5")
     a = ap.parse_args()
+    vthrs = [float(v) for v in a.vthr.split(",") if v.strip()]
+    if not vthrs:
+        print("modelbench: no threshold to run", file=sys.stderr)
+        return 2
     env = os.environ
     try:
         d = pathlib.Path(env["SIGNOFF_DIR"])
@@ -112,50 +116,44 @@ def main():
         return 1
     for o in osdi:
         if not (ROOT / o).is_file():
-            print(f"modelbench: {o} is missing (make model-osdi)", file=sys.stderr)
+            print(f"modelbench: {o} is missing (make model)", file=sys.stderr)
             return 1
     card = f"icefall_sense_{corner}"
     if not re.search(rf"^\.model\s+{card}\s", PARAMS.read_text(), re.M | re.I):
         print(f"modelbench: {PARAMS.name} has no card {card}", file=sys.stderr)
         return 1
-    init_ext = spiceinit()
-    init_mod = spiceinit() + "".join(f"osdi {ROOT / o}\n" for o in osdi)
+    def run(kind, deck, folder, vthr):
+        """The deck at VTH vthr on the extracted comparator (kind ext) or on the model, in
+        SIGNOFF_DIR/folder; returns the finished attempt's log."""
+        r = d / folder
+        r.mkdir(exist_ok=True)
+        if kind == "ext":
+            (r / ".spiceinit").write_text(spiceinit())
+            text_for = lambda f, x: with_vthr(runbench.deck_text(deck, header, netlist, f, x), vthr)
+        else:
+            (r / ".spiceinit").write_text(spiceinit() + "".join(f"osdi {ROOT / o}\n" for o in osdi))
+            text_for = lambda f, x: with_vthr(model_deck(deck, header, card, f, x), vthr)
+        k, how, log = runbench.simulate(r, text_for)
+        print(f"* modelbench: {kind} {deck.name} at VTH {vthr} V, attempt {k} ({how})")
+        return r, log
 
-    worst = None
+    errs = []
     try:
-        for vthr in [float(v) for v in a.vthr.split(",")]:
+        for vthr in vthrs:
             res = {}
             for kind in ("ext", "model"):
-                r = d / f"{kind}_{tag(vthr)}"
-                r.mkdir(exist_ok=True)
-                if kind == "ext":
-                    (r / ".spiceinit").write_text(init_ext)
-                    text_for = lambda f, x: with_vthr(runbench.deck_text(DECK, header, netlist, f, x), vthr)
-                else:
-                    (r / ".spiceinit").write_text(init_mod)
-                    text_for = lambda f, x: with_vthr(model_deck(DECK, header, card, f, x), vthr)
-                k, how, _ = runbench.simulate(r, text_for)
-                print(f"* modelbench: {kind} at VTH {vthr} V, attempt {k} ({how})")
+                r, _ = run(kind, DECK, f"{kind}_{tag(vthr)}", vthr)
                 res[kind] = trips(r, vddl, vthr)
             t = tag(vthr)
             for i, edge in enumerate(("rise", "fall")):
                 e, m = res["ext"][i], res["model"][i]
-                err = 1e3 * (m - e)
+                errs.append(1e3 * (m - e))
                 print(f"ext_{edge}_{t}_mv = {1e3 * (e - vthr):.4f}")
                 print(f"model_{edge}_{t}_mv = {1e3 * (m - vthr):.4f}")
-                print(f"err_{edge}_{t}_mv = {err:.4f}")
-                worst = abs(err) if worst is None else max(worst, abs(err))
+                print(f"err_{edge}_{t}_mv = {errs[-1]:.4f}")
         # for the datasheet (no row): the delay bench at VTH 1.75 V on both
         for kind in ("ext", "model"):
-            r = d / f"delay_{kind}"
-            r.mkdir(exist_ok=True)
-            if kind == "ext":
-                (r / ".spiceinit").write_text(init_ext)
-                text_for = lambda f, x: with_vthr(runbench.deck_text(DELAY, header, netlist, f, x), 1.75)
-            else:
-                (r / ".spiceinit").write_text(init_mod)
-                text_for = lambda f, x: with_vthr(model_deck(DELAY, header, card, f, x), 1.75)
-            k, how, log = runbench.simulate(r, text_for)
+            r, log = run(kind, DELAY, f"delay_{kind}", 1.75)
             got = dict(TPD.findall(log))
             if set(got) != {"tpd_rise_us", "tpd_fall_us"}:
                 raise runbench.RunFailed(f"the delay deck printed no delays in {r}")
@@ -164,7 +162,7 @@ def main():
     except runbench.RunFailed as e:
         print(f"modelbench: {e}", file=sys.stderr)
         return 1
-    print(f"trip_error_mv = {worst:.4f}")
+    print(f"trip_error_mv = {max(abs(e) for e in errs):.4f}")
     return 0
 
 

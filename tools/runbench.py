@@ -106,25 +106,31 @@ def deck_text(deck, header, netlist, f, extra):
     out = [lines[0], f".include {header}", f".include {netlist}"]
     if "sg13g2_inv_1" not in ntext:
         out.append(f".include {STDCELL}")
-    ctl = False
+    body = []
     for l in lines[1:]:
         low = l.lower().strip()
         if low.startswith(".include") and "icefall_sense.sp" in low:
             if kind == "blocks":
-                out += top_wrapper()
+                body += top_wrapper()
             continue
-        if kind == "flat":
-            l = BLOCK_NET.sub(r"\1.\2_\3", l)
+        body.append(BLOCK_NET.sub(r"\1.\2_\3", l) if kind == "flat" else l)
+    return "\n".join(out + attempt_lines(body, f, extra)) + "\n"
+
+
+def attempt_lines(body, f, extra):
+    """A deck's lines as one attempt of ATTEMPTS runs them: the control section's `tran` with
+    its maximum step scaled by f, and the attempt's extra .option line after each .option."""
+    out, ctl = [], False
+    for l in body:
+        low = l.lower().strip()
         if low.startswith(".control"):
             ctl = True
         elif low.startswith(".endc"):
             ctl = False
-        if ctl and low.startswith("tran "):
-            l = scale_tran(l, f)
-        out.append(l)
+        out.append(scale_tran(l, f) if ctl and low.startswith("tran ") else l)
         if extra and low.startswith(".option"):
             out.append(f".option {extra}")
-    return "\n".join(out) + "\n"
+    return out
 
 
 class RunFailed(Exception):

@@ -12,8 +12,9 @@ receiver logic for the 1.2 V domain.
 - Core area 8,308 um² (79.2 x 104.9 um). Receiver logic: 61 standard cells at 50 MHz.
 - A Verilog-A model (OpenVAF) within 0.42 mV of the extracted trip points at every corner.
 
-Every figure below is extracted (the layout drawn by `make layout`, extracted by signoff with
-wiring capacitance) unless it says otherwise, and names the run that made it.
+Every figure here is extracted (the layout drawn by `make layout`, extracted by signoff with
+wiring capacitance) unless it says otherwise. Each names the run that made it; the figures of
+the list above, and any below that name no run, come from the sign-off run.
 **The sign-off run** is `signoff run signoff/icefall_sense.toml -v` on 2026-12-24 at commit
 17644d6: SIGNOFF PASS, every row below met.
 
@@ -94,7 +95,7 @@ The corners: tt (tt models, 3.3 V, 1.2 V, 27 °C), ss_cold (ss, 3.0 V, 1.08 V, 0
 cap / hbt wcs), ff_hot (ff, 3.6 V, 1.32 V, 70 °C, bcs).
 
 Power-up: OUT is valid within 10.5 us (worst, ss_cold) of VDDH ramping from 0 in 10 us (row
-startup, limit 200 us). While VDDH is absent OUT is not defined (today it reads high, held by
+startup, limit 200 us; the sign-off run). While VDDH is absent OUT is not defined (today it reads high, held by
 leakage): the receiver should ignore it until VDDH has been up for 200 us.
 
 ## Electrical characteristics

@@ -201,6 +201,6 @@ commit ec001ee (unchanged since).
     PYTHON_EXE, which imports yaml, and CI exports PYTHON_EXE as its own venv's Python (KLayout
     and psutil for the layout script), which has no yaml; on the machine's shell PYTHON_EXE has
     it, so the runs outside CI passed. Fix: flow/run.py hands ORFS a Python that imports yaml
-    (PYTHON_EXE, else python3, else /usr/bin/python3) and fails when none does; .ci/run
+    (PYTHON_EXE, else its own Python, python3 or /usr/bin/python3) and fails when none does; .ci/run
     installs python3-yaml from Debian. With PYTHON_EXE set to CI's venv, flow/run.py then gave
     the same figures as before.
