@@ -69,3 +69,4 @@ clone of that commit.
 | the curve runs (`make curves CURVE_J=8`: 35 trip, 12 idd and 18 delay_od runs), commit 17644d6 | signoff sim, this machine, 8 cores | 1 min 48 s |
 | the receiver's flow alone (flow/run.py: ORFS 42 s, KLayout DRC 43 s) | the final sign-off run, 2 cores | 1 min 25 s |
 | the CI run (.ci/run on a clean clone of commit c2556b5 beside ../shared, empty HOME, CI=true; apt and pip installs, pytest, the datasheet's table check and plot script, the layout, both configurations with the model bench, the receiver's bench and flow and four faults) | this machine, 8 cores | 5 min 6 s (pytest 43 passed; layout SIGNOFF PASS; SIGNOFF PASS; nothing pending); the first CI run of this landing, at 944a3aa, failed in the receiver's flow (docs/failures.md, item 35); not measured on 2 cores |
+| the CI run after the review mends (HOME=$(mktemp -d) bash .ci/run on a clean clone of commit ee743aa beside ../shared) | this machine, 8 cores | 5 min 32 s (pytest 43 passed; layout SIGNOFF PASS; SIGNOFF PASS, four faults caught; nothing pending) |
