@@ -32,7 +32,7 @@ soa: $(GDS) $(OSDI)
 	$(SIM) soa
 	@python3 tools/table.py soa
 
-# the drawn comparator from the kit's PCells: build/layout/icefall_sense.gds and docs/layout.png
+# the drawn comparator from the kit's PCells: build/layout/icefall_sense.gds and doc/layout.png
 layout:
 	$(PYTHON_EXE) layout/icefall_sense.py
 
@@ -60,8 +60,8 @@ cases:
 # layout, its drc/lvs/pex, then the whole sign-off on it, then what stays open
 test: $(PLOT_PY)
 	$(PYTEST) -q tests
-	python3 docs/dstable.py --check
-	$(PLOT_PY) docs/plots.py build/plots
+	python3 doc/dstable.py --check
+	$(PLOT_PY) doc/plots.py build/plots
 	$(MAKE) layout $(OSDI)
 	signoff run signoff/icefall_sense_layout.toml
 	signoff run $(CONFIG)
@@ -73,15 +73,15 @@ clean:
 
 # --- the datasheet's curves -------------------------------------------------------------------
 # `make curves` runs the benches of the curves through signoff sim, on the extracted layout, and
-# gathers each run's figures into docs/data/*.csv (docs/curvedata.py; signoff's spec/values.csv
+# gathers each run's figures into doc/data/*.csv (doc/curvedata.py; signoff's spec/values.csv
 # holds only the figures that rows judge). `make signoff-data` copies the spec/values.csv of a
-# whole sign-off run to docs/data/signoff_values.csv. `make plots` draws docs/plot_*.png from
-# docs/data/*.csv alone. Each CSV's first line gives its command, date and commit.
+# whole sign-off run to doc/data/signoff_values.csv. `make plots` draws doc/plot_*.png from
+# doc/data/*.csv alone. Each CSV's first line gives its command, date and commit.
 # signoff sim starts several runs at once; -j bounds the cores it takes (CURVE_J), and each
 # deck runs ngspice on one thread.
 CURVE_J   ?= 2
 CURVE_SIM := $(SIM) -j $(CURVE_J)
-CURVE_RUN := python3 docs/curvedata.py runs
+CURVE_RUN := python3 doc/curvedata.py runs
 CORNERS   := tt,ss_cold,ff_hot
 # the same bench and sweep as `make trip`, in a folder of its own; the trip bench's rows add
 # 28 runs at tt with VDDH 3.0 and 3.6 V, 0 and 70 C (hysteresis_range's own at), not gathered
@@ -93,15 +93,15 @@ OD_CMD    := $(CURVE_SIM) delay_od --corner $(CORNERS) --samples 0 --at vthr=1.7
 IDD_CMD   := $(CURVE_SIM) idd --corner $(CORNERS) --samples 0 --at temp=0,25,50,70 --out build/curves/idd
 
 curves: $(GDS) $(OSDI)
-	@mkdir -p docs/data
+	@mkdir -p doc/data
 	$(TRIP_CMD)
-	$(CURVE_RUN) build/curves/trip trip docs/data/trip_vs_vth.csv --match '^tt vthr=[0-9.]+$$' --runs 7 \
+	$(CURVE_RUN) build/curves/trip trip doc/data/trip_vs_vth.csv --match '^tt vthr=[0-9.]+$$' --runs 7 \
 	  --need trip_rise_v,trip_fall_v,hyst_mv,offset_mv --cmd "make curves: $(TRIP_CMD)"
 	$(IDD_CMD)
-	$(CURVE_RUN) build/curves/idd idd docs/data/idd_vs_temp.csv --runs 12 \
+	$(CURVE_RUN) build/curves/idd idd doc/data/idd_vs_temp.csv --runs 12 \
 	  --need vddh_ua_hi,vddl_ua_hi,vddh_ua_lo,vddl_ua_lo,out_hi_v,out_lo_v,total_ua --cmd "make curves: $(IDD_CMD)"
 	$(OD_CMD)
-	$(CURVE_RUN) build/curves/delay_od delay_od docs/data/delay_vs_od.csv --runs 18 \
+	$(CURVE_RUN) build/curves/delay_od delay_od doc/data/delay_vs_od.csv --runs 18 \
 	  --need tpd_rise_us,tpd_fall_us,trip_rise_v,trip_fall_v --cmd "make curves: $(OD_CMD)"
 
 # the spec/values.csv of a whole `signoff run $(CONFIG)` (hysteresis over corners and range);
@@ -110,16 +110,16 @@ curves: $(GDS) $(OSDI)
 SIGNOFF_VALUES ?= build/signoff/icefall_sense/spec/values.csv
 SIGNOFF_RUN    ?= the last signoff run of $(CONFIG) in this tree (build/signoff/icefall_sense)
 signoff-data:
-	@mkdir -p docs/data
-	python3 docs/curvedata.py copy '$(SIGNOFF_VALUES)' docs/data/signoff_values.csv --source '$(SIGNOFF_RUN)'
+	@mkdir -p doc/data
+	python3 doc/curvedata.py copy '$(SIGNOFF_VALUES)' doc/data/signoff_values.csv --source '$(SIGNOFF_RUN)'
 
 MATPLOTLIB ?= matplotlib==3.11.2
 plots: $(PLOT_PY)
-	$(PLOT_PY) docs/plots.py
+	$(PLOT_PY) doc/plots.py
 
-# the datasheet's table of rows from docs/data/signoff_values.csv (docs/dstable.py)
+# the datasheet's table of rows from doc/data/signoff_values.csv (doc/dstable.py)
 datasheet:
-	python3 docs/dstable.py
+	python3 doc/dstable.py
 
 $(PLOT_VENV)/bin/python:
 	python3 -m venv $(PLOT_VENV)

@@ -11,7 +11,7 @@ delay_od: VIN crossing its trip to OUT at VDDL/2 against overdrive {od}, both ed
 * curves` runs it through `signoff sim`.
 * Checks: a measure that does not run leaves its vector undefined, the next line errors and the
 * run gives no value (as in delay.sp); OUT must also cross within its step's own window, before
-* the next step or the end, or no delay is printed (and docs/curvedata.py, which needs both
+* the next step or the end, or no delay is printed (and doc/curvedata.py, which needs both
 * delays of every run, fails `make curves`).
 .include cells/icefall_sense.sp
 .param t0=200u

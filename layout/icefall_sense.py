@@ -1,6 +1,6 @@
 """icefall-sense layout: the top cell `icefall_sense` from the kit's PCells (run with KLayout's
 Python: `make layout`). Writes build/layout/icefall_sense.gds (never committed) and
-docs/layout.png.
+doc/layout.png.
 
 Floorplan (um, origin at the bias region's lower left):
   - bias.py, at (0, 0): the unit-sink array of every block (icefall_sinks) over the bias's own
@@ -86,7 +86,7 @@ def draw():
 
 
 def picture(gds, png):
-    """docs/layout.png: every layer in the kit's colours, the PCells' own text hidden."""
+    """doc/layout.png: every layer in the kit's colours, the PCells' own text hidden."""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
@@ -109,6 +109,6 @@ if __name__ == "__main__":
     out = ROOT / "build" / "layout"
     out.mkdir(parents=True, exist_ok=True)
     LY.write(str(out / "icefall_sense.gds"))
-    picture(out / "icefall_sense.gds", ROOT / "docs" / "layout.png")
+    picture(out / "icefall_sense.gds", ROOT / "doc" / "layout.png")
     box_ = top.dbbox()
-    print(f"layout: build/layout/icefall_sense.gds, {box_.width():.2f} x {box_.height():.2f} um; docs/layout.png")
+    print(f"layout: build/layout/icefall_sense.gds, {box_.width():.2f} x {box_.height():.2f} um; doc/layout.png")

@@ -1,4 +1,4 @@
-"""The datasheet's tools: docs/curvedata.py (figures of signoff sim runs) and docs/dstable.py
+"""The datasheet's tools: doc/curvedata.py (figures of signoff sim runs) and doc/dstable.py
 (the table of rows), on run folders and value files written here."""
 import os
 import pathlib
@@ -10,7 +10,7 @@ ENV = {"PATH": os.environ.get("PATH", "")}
 
 
 def curvedata(*args, cwd=ROOT):
-    return subprocess.run([sys.executable, str(ROOT / "docs" / "curvedata.py"), *map(str, args)],
+    return subprocess.run([sys.executable, str(ROOT / "doc" / "curvedata.py"), *map(str, args)],
                           capture_output=True, text=True, cwd=cwd, env=ENV)
 
 
@@ -48,17 +48,17 @@ def test_copy_refuses_a_file_that_is_not_signoffs_values(tmp_path):
 
 
 def test_datasheet_table_matches_its_data():
-    p = subprocess.run([sys.executable, str(ROOT / "docs" / "dstable.py"), "--check"],
+    p = subprocess.run([sys.executable, str(ROOT / "doc" / "dstable.py"), "--check"],
                        capture_output=True, text=True, env=ENV)
     assert p.returncode == 0, p.stdout + p.stderr
 
 
 def test_datasheet_table_fails_on_a_missing_row(tmp_path):
-    src = (ROOT / "docs" / "data" / "signoff_values.csv").read_text().splitlines()
+    src = (ROOT / "doc" / "data" / "signoff_values.csv").read_text().splitlines()
     cut = tmp_path / "values.csv"
     cut.write_text("\n".join(l for l in src if not l.startswith("model_trips,")) + "\n")
-    before = (ROOT / "docs" / "datasheet.md").read_text()
-    p = subprocess.run([sys.executable, str(ROOT / "docs" / "dstable.py"), str(cut)],
+    before = (ROOT / "doc" / "datasheet.md").read_text()
+    p = subprocess.run([sys.executable, str(ROOT / "doc" / "dstable.py"), str(cut)],
                        capture_output=True, text=True, env=ENV)
     assert p.returncode != 0 and "model_trips" in p.stderr
-    assert (ROOT / "docs" / "datasheet.md").read_text() == before
+    assert (ROOT / "doc" / "datasheet.md").read_text() == before

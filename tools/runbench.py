@@ -15,7 +15,7 @@ v(xdut1.xs.x), are written v(xdut1.xs_x) there.
 
 Why a runner: the kit's PSP models in ngspice 45 stop at random with "Timestep too small"
 (the step falls to 1e-18 s) at a switching event in one run in four to ten, whatever the
-tolerances (docs/failures.md). A run that stops so is run again, in the fixed order of
+tolerances (doc/failures.md). A run that stops so is run again, in the fixed order of
 ATTEMPTS below: a smaller maximum step, a tighter reltol, the trapezoidal method, then more
 shunt conductance (1 pS a node) and gmin; the attempt that finished is printed. Tolerances are
 never loosened. Any other ngspice error, a run that ends with no figure where no post command

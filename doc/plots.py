@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""The datasheet's curves, docs/plot_*.png, from docs/data/*.csv alone (make plots).
+"""The datasheet's curves, doc/plot_*.png, from doc/data/*.csv alone (make plots).
 
-    python3 docs/plots.py [OUTDIR]   (with matplotlib: `make plots` uses build/plot-venv)
+    python3 doc/plots.py [OUTDIR]   (with matplotlib: `make plots` uses build/plot-venv)
 
-OUTDIR defaults to docs/ (the committed PNGs); CI draws into a folder of the build instead.
+OUTDIR defaults to doc/ (the committed PNGs); CI draws into a folder of the build instead.
 
 Each CSV starts with a '#' line naming the command, date and commit that made it (make curves,
 make signoff-data); for each PNG this prints that line, for the datasheet's captions. A missing
@@ -41,7 +41,7 @@ def fail(msg):
 
 
 def load(name, need):
-    """(first line, rows) of docs/data/NAME; each row a dict, the columns of need as floats."""
+    """(first line, rows) of doc/data/NAME; each row a dict, the columns of need as floats."""
     p = DATA / name
     if not p.is_file():
         fail(f"{p} is missing (make curves, make signoff-data)")

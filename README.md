@@ -8,7 +8,7 @@ divider current and no divider drift: every thin-oxide (sg13_lv) device sits on 
 behind an sg13_hv NMOS shield gated from VDDL. Under 1 uA from both rails together; no trim.
 With it come its receiver logic for the 1.2 V domain (rtl/, a synchroniser, deglitch filter,
 sticky events and a masked interrupt, through an OpenROAD flow), a Verilog-A model (model/) and
-the datasheet, [docs/datasheet.md](docs/datasheet.md), with its main curves.
+the datasheet, [doc/datasheet.md](doc/datasheet.md), with its main curves.
 
 ```
  VDDH ──┬──────────────┬───────────────────┐           VDDL ──┬─────────────────┐
@@ -34,13 +34,13 @@ the datasheet, [docs/datasheet.md](docs/datasheet.md), with its main curves.
 
 ## Layout
 
-![layout](docs/layout.png)
+![layout](doc/layout.png)
 
 `make layout` draws the comparator from the kit's PCells (nmosHV, pmosHV, nmos, pmos, rhigh,
 ptap1, ntap1) with explicit routes: layout/icefall_sense.py places three regions, one file each
 (layout/bias.py, pair.py, shift.py, on the shared helpers of layout/kit.py), joins them on
 Metal4/Metal5, labels the six ports, and writes build/layout/icefall_sense.gds (not committed)
-and docs/layout.png. Top cell `icefall_sense`; sub-cells icefall_bias, icefall_pair,
+and doc/layout.png. Top cell `icefall_sense`; sub-cells icefall_bias, icefall_pair,
 icefall_gain, icefall_shift, icefall_out and icefall_sinks, the one array of the 24 unit sinks
 on NB of every block (the bias's eight M2 units round M1, dummies at the row ends), since the
 plan asks for them as one matched array. The input pair is one ABBA row with a dummy at each
@@ -87,7 +87,7 @@ Figures of `signoff run signoff/icefall_sense.toml -v`, run on 2026-12-24 at com
 (4 min 36 s on 8 cores), on the comparator drawn by `make layout` at that commit and extracted
 by signoff (wiring capacitance; the schematic only where LVS compares). Worst case over the
 corners tt, ss_cold and ff_hot and the row's conditions; the tt column comes from the same run's
-per-corner values (every corner: docs/datasheet.md). The schematic column is the first
+per-corner values (every corner: doc/datasheet.md). The schematic column is the first
 landing's sign-off run (commit cd7e58f). Verdict: SIGNOFF PASS, every row met. The figures of
 the comparator's rows are the same, to the digits printed, as those of the layout's first
 sign-off run at 532525b (the design did not change since).
@@ -95,7 +95,7 @@ sign-off run at 532525b (the design did not change since).
 | row | limit | tt, extracted | worst, extracted, where | worst, schematic | status |
 |---|---|---|---|---|---|
 | supply current (tt only) | ≤ 1.0 uA (stretch ≤ 0.6) | 0.270 uA | 0.270 uA, tt | 0.270 uA | met, stretch met |
-| offset, mean ± 3σ of 30 fixed-seed samples | within ±18 mV | −8.89 .. 10.05 mV (vthr 1.0) | 10.05 mV, tt vthr 1.0 | 5.62 mV | met (the schematic's σ was low: docs/failures.md, item 28) |
+| offset, mean ± 3σ of 30 fixed-seed samples | within ±18 mV | −8.89 .. 10.05 mV (vthr 1.0) | 10.05 mV, tt vthr 1.0 | 5.62 mV | met (the schematic's σ was low: doc/failures.md, item 28) |
 | hysteresis | 15 to 45 mV | 27.03 .. 29.05 mV | 25.28 mV, ss_cold vthr 2.5 (greatest 32.31, ff_hot) | 24.95 mV | met |
 | delay at 50 mV overdrive | ≤ 5 us (stretch ≤ 2) | 1.39 us | 1.83 us, ss_cold vthr 1.0 | 1.55 us | met, stretch met |
 | decisions at ±60 mV, ss_cold, 0 and 70 C | 0 wrong of 21 | – | 0 | 0 | met |
@@ -120,22 +120,22 @@ Rows of the project's own (signoff/icefall_sense.toml), from the same run, extra
   cells, 934 um² of standard cells in a 10,288 um² core (the power ring sets it).
 All four planted faults in tests/faults/ were caught: the two of the comparator, each patching
 the drawn device as well as the schematic, on the extracted netlist (14 wrong decisions; 0.42 mV
-of margin), and the two of the receiver by its bench (5,884 and 43,209 failures). docs/review.md
+of margin), and the two of the receiver by its bench (5,884 and 43,209 failures). doc/review.md
 lists every review finding with its run; `make typ` prints every bench's figures at tt.
 
 ## Use
 
-    make layout   # build/layout/icefall_sense.gds and docs/layout.png
+    make layout   # build/layout/icefall_sense.gds and doc/layout.png
     make typ      # every bench at tt (mean models) through signoff sim, one results table
     make model    # compiles the Verilog-A model, then the model bench at tt
     make test     # pytest, the datasheet's table and plot script, the layout, both sign-off
                   # configurations, then signoff/pending
 
 Also `make fit` (regenerates model/params.inc from block corner runs), `make curves` (the
-datasheet's curve runs through signoff sim into docs/data/, about 3 minutes on 8 cores),
-`make signoff-data` (a whole sign-off run's values into docs/data/signoff_values.csv),
-`make plots` (docs/plot_*.png from docs/data/, matplotlib in build/plot-venv from PyPI),
-`make datasheet` (the datasheet's table of rows from docs/data/signoff_values.csv),
+datasheet's curve runs through signoff sim into doc/data/, about 3 minutes on 8 cores),
+`make signoff-data` (a whole sign-off run's values into doc/data/signoff_values.csv),
+`make plots` (doc/plot_*.png from doc/data/, matplotlib in build/plot-venv from PyPI),
+`make datasheet` (the datasheet's table of rows from doc/data/signoff_values.csv),
 `sh tb/run.sh` (the receiver's bench), `python3 flow/run.py` (its flow, into build/flow),
 `make trip` (the trip bench at thresholds 1.0 to 2.5 V in 0.25 V steps), `make soa` (the
 soa bench at every corner) and `make cases` (remakes tests/cases). Block benches, not rows, live
@@ -166,12 +166,12 @@ signoff), modelbench.py (the model bench), spicerun.py (runs a deck at one corne
 table.py · `tests/` pytest,
 `tests/cases/` synthetic records with their generator, `tests/faults/` planted bugs ·
 `signoff/` the locked limits (an unchanged copy of the lock), the configuration, the layout's
-configuration, pending · `docs/` datasheet.md with its plots (plot_*.png), their data
+configuration, pending · `doc/` datasheet.md with its plots (plot_*.png), their data
 (data/, generated) and scripts (curvedata.py, plots.py, dstable.py), review.md (the review's
 findings and their tests), failures.md, layout.png.
 
 Numerics: the kit's PSP models stop on "timestep too small" in about one transient in four to
-ten at a switching event, whatever the tolerances tried (docs/failures.md, item 20); the stops
+ten at a switching event, whatever the tolerances tried (doc/failures.md, item 20); the stops
 follow the thin-oxide devices' gate-current term of the models (item 21). The benches therefore
 run through tools/runbench.py, which reruns such a run with a smaller maximum step, then a
 tighter reltol, the trapezoidal method, and last a larger shunt conductance, and prints which

@@ -19,7 +19,7 @@ day; its logs were read, not kept (build/ is not committed).
 | R5 | half-latch power-up state and late VDDL never judged | startup row: eight copies, X forced high and low by .ic; VDDL late (100 us after VDDH) and VDDL dip (to 0 at 200-230 us) printed apart; block run of shift_power.sp at ss_cold | valid_us 8.76 us tt, 10.3 us ss_cold (≤ 200); vddl_late_valid_us 12.6 us and vddl_dip_valid_us 12.6 us at tt (sign-off run); shift_power ok_late, ok_dip, ok_restart = 1 |
 | R6 | shield passes a rising level too slowly at ss_cold | block run of shift_tshift.sp at ss_cold (i0 = 35 nA); delay row at ss_cold | t_shift 0.296 us rising, 0.254 us falling (≤ 0.6); I_pu 21.6 nA; delay row 1.55 us worst (ss_cold vthr 1.0) |
 | R7 | hysteresis lost to DIBL at VTH 2.5 V | block runs of pair_hyst.sp at ss_cold vthr 2.5 and ff_hot vthr 1.0; hysteresis row at every corner | block: 25.3 mV (ss_cold 2.5), 32.2 mV (ff_hot 1.0); row: 24.95 to 32.1 mV over all corners and thresholds; least of 30 mismatch samples 20.6 mV (ss_cold 2.5) |
-| R8 | offset budget on the edge of the 30-sample statistic | offset row, 30 fixed-seed samples at tt, ss_cold, ff_hot and vthr 1.0, 2.5 | schematic (cd7e58f), mean / sigma in mV: tt 1.0: 0.48 / 1.71; tt 2.5: 0.48 / 1.70; ss_cold 1.0: 0.45 / 1.70; ss_cold 2.5: 0.50 / 1.71; ff_hot 1.0: 0.48 / 1.70; ff_hot 2.5: 0.48 / 1.70; worst mean + 3 sigma 5.62 mV (±18). Extracted (the layout's sign-off run below): tt 1.0: 0.59 / 3.15; tt 2.5: 0.59 / 3.12; ss_cold 1.0: 0.56 / 3.15; ss_cold 2.5: 0.60 / 3.13; ff_hot 1.0: 0.60 / 3.13; ff_hot 2.5: 0.59 / 3.10; worst mean + 3 sigma 10.05 mV, under the plan's design sigma of 4.0 mV; why the schematic's sigma was lower is open (docs/failures.md, item 28). The samples share their seeds across corners, so the six cells are not independent |
+| R8 | offset budget on the edge of the 30-sample statistic | offset row, 30 fixed-seed samples at tt, ss_cold, ff_hot and vthr 1.0, 2.5 | schematic (cd7e58f), mean / sigma in mV: tt 1.0: 0.48 / 1.71; tt 2.5: 0.48 / 1.70; ss_cold 1.0: 0.45 / 1.70; ss_cold 2.5: 0.50 / 1.71; ff_hot 1.0: 0.48 / 1.70; ff_hot 2.5: 0.48 / 1.70; worst mean + 3 sigma 5.62 mV (±18). Extracted (the layout's sign-off run below): tt 1.0: 0.59 / 3.15; tt 2.5: 0.59 / 3.12; ss_cold 1.0: 0.56 / 3.15; ss_cold 2.5: 0.60 / 3.13; ff_hot 1.0: 0.60 / 3.13; ff_hot 2.5: 0.59 / 3.10; worst mean + 3 sigma 10.05 mV, under the plan's design sigma of 4.0 mV; why the schematic's sigma was lower is open (doc/failures.md, item 28). The samples share their seeds across corners, so the six cells are not independent |
 | R9 | CI time on a 2-core machine | time of one trip run (ngspice alone, tools/spicerun.py, ss_cold vthr 2.5 and tt vthr 1.0); the sign-off run; the CI run | 2.4 s a trip run (plan ≤ 20 s); sign-off run 2 min 43 s on 8 cores, 206 runs plus the two faults; CI 3 min 34 s (plan ≤ 30 min on 8 cores); not measured on 2 cores |
 | R10 | bias equation and headroom numbers | block runs of bias_startup.sp and bias_recover.sp print the loop current against UT·ln(K)/R from the resistor's own value; pair_hyst.sp prints the headroom | I0 / (UT ln 8 / R) = 1.156 / 1.149 / 1.164 (tt / ss_cold / ff_hot, bias_startup): DIBL between M1 and M2 adds 8-10 % to V(NS), so R is drawn 8 % long and I0 is 49.0 / 33.4 / 83.2 nA at 3.0 V. Open: the 15 % is not removed (a cascode on M2 would be). Headroom at ss_cold: pair Vds 0.36 V at vthr 2.5 (≥ 4 UT), tail Vds 0.336 V at vthr 1.0 (≥ 4 UT + 60 mV) |
 
@@ -45,11 +45,11 @@ hysteresis_drawn and the area goal).
 | id | finding | fix | test or run | result |
 |---|---|---|---|---|
 | L1 | planted faults lose their bite once the layout is simulated | each fault patches the drawn device in layout/*.py as well as the schematic; `build = "make layout"` draws the copy again | faults check of the layout sign-off run, on the extracted netlist | keeper_unlimited: 14 wrong decisions (ss_cold 0 C, VDDL 1.32 V), caught by decisions_high_vddl; header_shorted (header drawn 0.96 um long, no bend): VIN-0 margin 0.42 mV against at least 0.3 V, caught by vin0_margin |
-| L2 | one transient in four to six stops on 'timestep too small' | three recorded attempts at the cause (docs/failures.md, item 21): not the shunt, not the resistor model; the stops follow the lv devices' PSP gate-current term (1 of 48 with it off in the lv cards, 10 of 48 with it on). Not removed (the kit's physics); retries stay, no tolerance loosened | first-attempt share of the layout sign-off run, read from each run's runner line | 192 of 224 runs at the first attempt (86 %), 22 at the second, 5 at the third, 5 at the fourth; the schematic sign-off run of cd7e58f had 169 of 206 |
+| L2 | one transient in four to six stops on 'timestep too small' | three recorded attempts at the cause (doc/failures.md, item 21): not the shunt, not the resistor model; the stops follow the lv devices' PSP gate-current term (1 of 48 with it off in the lv cards, 10 of 48 with it on). Not removed (the kit's physics); retries stay, no tolerance loosened | first-attempt share of the layout sign-off run, read from each run's runner line | 192 of 224 runs at the first attempt (86 %), 22 at the second, 5 at the third, 5 at the fourth; the schematic sign-off run of cd7e58f had 169 of 206 |
 | L3 | the range between the locked corners is never simulated | row hysteresis_range (project's own): ss_cold and ff_hot process with VDDH 3.0 and 3.6 V, 0 and 70 C, VTH 1.0 and 2.5 V | that row in the layout sign-off run, extracted | 24.19 mV (ff, 3.6 V, 0 C, VTH 2.5) to 33.27 mV (ss, 3.0 V, 70 C, VTH 1.0), 16 values, limit 15 to 45: met |
 | L4 | supply current judged at typical only | row supply_current_corners (project's own): at most 1.0 uA at every corner | that row, extracted | tt 0.270, ss_cold 0.181, ff_hot 0.468 uA: met |
 | L5 | hysteresis judged without mismatch | row hysteresis_mismatch (project's own): every one of 30 fixed-seed samples at every corner, VTH 1.0 and 2.5 V, 15 to 45 mV | that row, extracted (180 values) | least 19.40 mV (ss_cold, VTH 2.5, sample 25), greatest 36.04 mV (ff_hot, VTH 1.0): met; least per cell tt 23.11 / 21.23, ss_cold 21.39 / 19.40, ff_hot 26.44 / 24.63 mV (VTH 1.0 / 2.5) |
-| L6 | the soa margin is 3 % | none to the circuit (met). The datasheet states the inputs' range: VIN and VTH 0 V to 3.2 V whatever VDDH, not 0 V to VDDH, which overstresses the input pair's gate-to-body at VDDH 3.6 V (docs/failures.md, item 32); row soa_inputs (project's own) holds the 3.2 V case | soa row, vin0_margin row and soa_inputs row, extracted; the final sign-off run | soa peak ratio 0.9685 (ss_cold; schematic 0.968), 0.9548 tt, 0.9335 ff_hot; VIN-0 margin 0.404 V (ss_cold; schematic 0.404); soa_inputs 0.9705 at every corner (sign-off run of 17644d6); the 3.6 V case 1.092 in a scratch run on the schematic (not kept). docs/datasheet.md, Pins, states the range with the VIN-at-0 V case |
+| L6 | the soa margin is 3 % | none to the circuit (met). The datasheet states the inputs' range: VIN and VTH 0 V to 3.2 V whatever VDDH, not 0 V to VDDH, which overstresses the input pair's gate-to-body at VDDH 3.6 V (doc/failures.md, item 32); row soa_inputs (project's own) holds the 3.2 V case | soa row, vin0_margin row and soa_inputs row, extracted; the final sign-off run | soa peak ratio 0.9685 (ss_cold; schematic 0.968), 0.9548 tt, 0.9335 ff_hot; VIN-0 margin 0.404 V (ss_cold; schematic 0.404); soa_inputs 0.9705 at every corner (sign-off run of 17644d6); the 3.6 V case 1.092 in a scratch run on the schematic (not kept). doc/datasheet.md, Pins, states the range with the VIN-at-0 V case |
 
 "Final sign-off run" means `signoff run signoff/icefall_sense.toml -v` on 2026-12-24 at commit
 17644d6 (SIGNOFF PASS, every row met, with the model, the receiver and the L6 row), on a clean
@@ -68,5 +68,5 @@ clone of that commit.
 | the final sign-off run (227 bench runs, the model bench's 3 corners, the receiver's bench and flow, four faults), commit 17644d6 | signoff run, this machine, 8 cores | 4 min 36 s |
 | the curve runs (`make curves CURVE_J=8`: 35 trip, 12 idd and 18 delay_od runs), commit 17644d6 | signoff sim, this machine, 8 cores | 1 min 48 s |
 | the receiver's flow alone (flow/run.py: ORFS 42 s, KLayout DRC 43 s) | the final sign-off run, 2 cores | 1 min 25 s |
-| the CI run (.ci/run on a clean clone of commit c2556b5 beside ../shared, empty HOME, CI=true; apt and pip installs, pytest, the datasheet's table check and plot script, the layout, both configurations with the model bench, the receiver's bench and flow and four faults) | this machine, 8 cores | 5 min 6 s (pytest 43 passed; layout SIGNOFF PASS; SIGNOFF PASS; nothing pending); the first CI run of this landing, at 944a3aa, failed in the receiver's flow (docs/failures.md, item 35); not measured on 2 cores |
+| the CI run (.ci/run on a clean clone of commit c2556b5 beside ../shared, empty HOME, CI=true; apt and pip installs, pytest, the datasheet's table check and plot script, the layout, both configurations with the model bench, the receiver's bench and flow and four faults) | this machine, 8 cores | 5 min 6 s (pytest 43 passed; layout SIGNOFF PASS; SIGNOFF PASS; nothing pending); the first CI run of this landing, at 944a3aa, failed in the receiver's flow (doc/failures.md, item 35); not measured on 2 cores |
 | the CI run after the review mends (HOME=$(mktemp -d) bash .ci/run on a clean clone of commit ee743aa beside ../shared) | this machine, 8 cores | 5 min 32 s (pytest 43 passed; layout SIGNOFF PASS; SIGNOFF PASS, four faults caught; nothing pending) |

@@ -4,7 +4,7 @@ Each failure met while building icefall-sense, with its cause and its fix. Block
 failures were seen on the decks in benches/blocks/ through tools/spicerun.py; top-level ones on
 the benches in benches/ through `signoff sim` and `signoff run`. The figures in these notes come
 from those runs, made on 2026-12-23 on the design as it then stood, before each fix; their logs
-were not kept. The figures of the design as committed are in README.md and docs/review.md.
+were not kept. The figures of the design as committed are in README.md and doc/review.md.
 
 ## Bias (icefall_bias)
 1. **Start-up switched itself off at pA levels.** The first injector ran from PB into NB with
@@ -22,7 +22,7 @@ were not kept. The figures of the design as committed are in README.md and docs/
    10 um wide: 18 us.
 6. **Reference 12-16 % above UT ln(K)/R.** DIBL between M2 (drain near VDDH - 0.8 V) and M1
    (drain at NB) adds 8-10 % to V(NS). Not removed (a cascode on M2 costs current); R is drawn
-   8 % long so that I0 lands on 50 nA. Open, see docs/review.md R10.
+   8 % long so that I0 lands on 50 nA. Open, see doc/review.md R10.
 
 ## Pair and gain (icefall_pair, icefall_gain)
 7. **VIN at 0 V overstressed the input device (second review, case 2).** The cross-coupled load
