@@ -1,5 +1,4 @@
-"""The datasheet's tools: doc/curvedata.py (figures of signoff sim runs) and doc/dstable.py
-(the table of rows), on run folders and value files written here."""
+"""Datasheet data and table tools."""
 import os
 import pathlib
 import subprocess

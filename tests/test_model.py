@@ -1,10 +1,4 @@
-"""The Verilog-A model (model/icefall_sense.va) against its own equations, on ideal sources.
-
-OpenVAF compiles it into the test's folder; ngspice runs a 100 V/s ramp up and down (the trip
-bench's) and a 50 mV-overdrive step, with a card of known parameters; tools/trip.py reads the
-ramp. Also the bench's deck rewriting (tools/modelbench.py) and the model's continuous-time
-form.
-"""
+"""Verilog-A model against its own equations."""
 import math
 import os
 import pathlib
@@ -73,9 +67,9 @@ write trip.raw v(vs) v(out)
                         "--vddl", "1.2", "--vthr", str(vthr), "--tstop", "3.4e-3"], capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     f = figs(p.stdout)
-    # the card's hysteresis is fit.card_hys(HYS): its folded trips are HYS apart. Within 0.3 mV:
-    # the record's points are 0.2 mV apart (2 us at 100 V/s), and OUT lags the decision by
-    # tau*ln 2 (0.14 mV of ramp at tau 2 us)
+    # Allow 0.3 mV, because the record's points are 0.2 mV apart (2 us at 100 V/s) and OUT lags
+    # the decision by tau*ln 2 (0.14 mV of ramp at tau 2 us). The card's hysteresis is
+    # fit.card_hys(HYS), whose folded trips are HYS apart.
     assert abs(f["trip_rise_v"] - (vthr + VOS + HYS / 2)) < 0.3e-3, f
     assert abs(f["trip_fall_v"] - (vthr + VOS - HYS / 2)) < 0.3e-3, f
 
@@ -106,10 +100,10 @@ print dr df ihl ihh ill ilh voh
 .end
 """)
     f = figs(log)
-    # from the input's crossing (mid-edge, within 50 ns) to OUT at VDDL/2: tau*ln 2
+    # time from the input's mid-edge, within 50 ns, to OUT at VDDL/2
     assert abs(f["dr"] - TAU_R * math.log(2)) < 0.06e-6
     assert abs(f["df"] - TAU_F * math.log(2)) < 0.06e-6
-    # sources report the current into their + terminal: the model draws -i
+    # Negate each source's current, because ngspice reports the current into its + terminal.
     assert abs(-f["ihl"] - IH0) < 1e-9 and abs(-f["ihh"] - IH1) < 1e-9
     assert abs(-f["ill"] - IL0) < 1e-9 and abs(-f["ilh"] - IL1) < 1e-9
     assert abs(f["voh"] - 1.2) < 1e-3

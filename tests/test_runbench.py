@@ -1,4 +1,4 @@
-"""tools/runbench.py: the parts that need no simulator."""
+"""Bench runner without a simulator."""
 import os
 import subprocess
 import sys

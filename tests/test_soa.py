@@ -1,4 +1,4 @@
-"""tools/soa.py against the synthetic decks and records of tests/cases (written by make_cases.py)."""
+"""Terminal ratings check on synthetic records."""
 import os
 import subprocess
 import sys
@@ -47,7 +47,7 @@ def test_hv_pmos_drain_body_36_passes():
 def test_subcircuit_nodes_are_flattened():
     rc, f, err = run("soa_hier")
     assert rc == 0, err
-    # x1.xm2: gate 3.3 V, drain 0: 3.3 V gate to drain, exactly at its rating
+    # x1.xm2 at exactly its rating, 3.3 V gate to drain
     assert f["peak_ratio"] == pytest.approx(1.0, abs=1e-6)
 
 

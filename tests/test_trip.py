@@ -1,4 +1,4 @@
-"""tools/trip.py against the synthetic records of tests/cases (written by make_cases.py)."""
+"""Trip extraction on synthetic records."""
 import os
 import subprocess
 import sys

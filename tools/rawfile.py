@@ -1,9 +1,4 @@
-"""Reader for ngspice raw files (binary or ASCII, real transient plots), standard library only.
-
-Used by trip.py and soa.py. Any file that is not a complete raw file raises RawError: an empty
-file, a header without its variables, fewer values than the header's point count, or a value
-that does not parse. Nothing is guessed or padded.
-"""
+"""Reader of ngspice raw files."""
 import math
 import struct
 
@@ -15,12 +10,14 @@ class RawError(Exception):
 def read(path):
     """Return (names, columns) of the first plot: names in file order (lower case), columns a
     dict name -> list of floats. The first variable is the sweep (time)."""
+    # refuse an unreadable or empty file
     try:
         data = open(path, "rb").read()
     except OSError as e:
         raise RawError(f"cannot read {path}: {e}") from None
     if not data.strip():
         raise RawError(f"{path}: empty raw file")
+    # read the header up to its data section
     head = {}
     names = []
     pos = 0
@@ -53,12 +50,15 @@ def read(path):
             head[key] = line.split(":", 1)[1].strip()
     if mode is None or not names:
         raise RawError(f"{path}: no variables or no data section")
+    # accept real plots with a point count
     if "real" not in head.get("flags", "real").lower():
         raise RawError(f"{path}: only real plots are read (flags {head.get('flags')})")
     try:
         npts = int(head["no. points"])
     except (KeyError, ValueError):
         raise RawError(f"{path}: no point count") from None
+    # read every value, refusing a short or unparsed body
+    # Nothing is guessed or padded, so a truncated file fails rather than reading short.
     nv = len(names)
     cols = {n: [] for n in names}
     if mode == "binary":
@@ -85,6 +85,7 @@ def read(path):
                 except ValueError:
                     raise RawError(f"{path}: unparsed value {toks[k]!r}") from None
                 k += 1
+    # refuse NaN and single points
     for n in names:
         if any(math.isnan(v) for v in cols[n]):
             raise RawError(f"{path}: NaN in {n}")

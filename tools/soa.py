@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Safe-operating-area check: every MOS terminal pair of a bench against its kit rating.
-
-    python3 tools/soa.py [--netlist FILE ...] [--raw FILE] [--tstop S]
-
-The netlist (default: $SIGNOFF_DIR/run.sp, with the files it includes) is flattened from its
-top level; every instance of a kit MOS subcircuit, kit standard cells included, is a device.
-Its four terminal nodes are looked up in the raw file (default $SIGNOFF_DIR/soa.raw), which must
-hold every node voltage (the bench saves all).
-
-Ratings (architecture.md, Voltage ratings; design-review R1), |V| of each of the six pairs:
-  sg13_hv_nmos, sg13_hv_pmos: gate-drain, gate-source, gate-body 3.3 V;
-                              drain-source, drain-body, source-body 3.7 V;
-                              least length 0.6 um (NMOS), 0.5 um (PMOS)
-  sg13_lv_nmos, sg13_lv_pmos: every pair 1.6 V
-Prints peak_ratio (largest |V| over its rating), lv_peak_v, hv_gate_peak_v, hv_peak_v, and the
-worst device as a comment line. Exits non-zero, printing no figure, on: a record with no device;
-a MOS with no rating (a MOS model name not in the table, or a SPICE M or N device at the bench's
-level); an hv device shorter than its least length; a size that does not parse; a terminal node
-missing from the record; a record that ends before the stop time; an unreadable raw file.
-"""
+"""Terminal voltages against the kit's ratings."""
 import argparse
 import os
 import re
@@ -27,6 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rawfile  # noqa: E402
 
+# ratings (V) and least lengths
 HV_GATE, HV_OTHER, LV = 3.3, 3.7, 1.6
 RATED = {
     "sg13_hv_nmos": ("hv", 0.6e-6),
@@ -64,6 +46,7 @@ def lines_of(path, seen, title=False):
         raw = open(path, encoding="latin-1").read().splitlines()
     except OSError as e:
         raise SoaError(f"cannot read netlist {path}: {e}") from None
+    # join continuations, drop comments, follow includes
     out = []
     for ln in raw[1:] if title else raw:
         s = ln.split(";")[0].rstrip()
@@ -95,6 +78,8 @@ def parse(paths):
     lines = []
     for i, p in enumerate(paths):
         lines += lines_of(p, seen, title=(i == 0))
+
+    # sort subcircuits, top-level instances and parameters, skipping the control section
     for s in lines:
         low = s.lower()
         if low.startswith(".control"):
@@ -130,6 +115,7 @@ def flatten(subckts, body, prefix, nodemap, params, out):
     for f in body:
         name = f[0]
         kind = name[0]
+        # rate a kit MOS, descend into a subcircuit
         if kind == "x":
             args = [t for t in f[1:] if "=" not in t]
             kv = dict(t.split("=", 1) for t in f[1:] if "=" in t)
@@ -159,12 +145,14 @@ def flatten(subckts, body, prefix, nodemap, params, out):
 
 
 def check(devices, cols, t, tstop):
+    # refuse an empty netlist or a short record
     if not devices:
         raise SoaError("no MOS device in the netlist")
     if tstop is not None and t[-1] < tstop * (1 - 1e-6):
         raise SoaError(f"record ends at {t[-1]:.6g} s, before the stop time {tstop:.6g} s")
     zero = [0.0] * len(t)
 
+    # look a node up, ground as zero
     def v(node):
         if node in ("0", "gnd"):
             return zero
@@ -173,6 +161,7 @@ def check(devices, cols, t, tstop):
         except rawfile.RawError:
             raise SoaError(f"node {node} is not in the record") from None
 
+    # scan every terminal pair of every device
     worst = (0.0, None)
     peaks = {"lv": 0.0, "hvg": 0.0, "hv": 0.0}
     for name, sub, kind, nd in devices:
@@ -193,12 +182,25 @@ def check(devices, cols, t, tstop):
 
 def main(argv=None):
     d = os.environ.get("SIGNOFF_DIR", ".")
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--netlist", action="append")
-    ap.add_argument("--raw", default=os.path.join(d, "soa.raw"))
-    ap.add_argument("--tstop", type=float)
+    ap = argparse.ArgumentParser(
+        description=__doc__.split("\n")[0],
+        epilog="Every instance of a kit MOS subcircuit, standard cells included, is held to its "
+               "rating: sg13_hv gate to drain, source and body 3.3 V, drain, source and body among "
+               "themselves 3.7 V, least length 0.6 um (NMOS) and 0.5 um (PMOS); sg13_lv every pair "
+               "1.6 V. Prints peak_ratio, lv_peak_v, hv_gate_peak_v and hv_peak_v, and the worst "
+               "device as a comment. Exits non-zero, printing no figure, on a netlist without a "
+               "device, a MOS without a rating, an hv device below its least length, a size that "
+               "does not parse, a node missing from the record, a record that ends before the stop "
+               "time, or an unreadable raw file.")
+    ap.add_argument("--netlist", action="append",
+                    help="deck and the files it includes (default $SIGNOFF_DIR/run.sp; repeatable)")
+    ap.add_argument("--raw", default=os.path.join(d, "soa.raw"),
+                    help="raw file with every node voltage (default $SIGNOFF_DIR/soa.raw)")
+    ap.add_argument("--tstop", type=float, help="the deck's stop time in s; a shorter record fails")
     a = ap.parse_args(argv)
     nets = a.netlist or [os.path.join(d, "run.sp")]
+
+    # flatten the netlist, read the record, scan the devices
     try:
         subckts, top, params = parse(nets)
         devices = flatten(subckts, top, "", {}, params, [])
@@ -207,6 +209,9 @@ def main(argv=None):
     except (SoaError, rawfile.RawError) as e:
         print(f"soa.py: {e}", file=sys.stderr)
         return 1
+    print(f"soa.py: {len(devices)} MOS devices checked against {a.raw}", file=sys.stderr)
+
+    # print figures
     print(f"* soa: {len(devices)} MOS devices; worst: {worst[1]}")
     print(f"peak_ratio = {worst[0]:.4f}")
     print(f"lv_peak_v = {peaks['lv']:.4f}")

@@ -1,28 +1,27 @@
-icefall_pair + icefall_gain block bench: VIN at 0 V with VDDH up, then wide input differences
-* Block bench (not a sign-off row); run it with --param vdd=3.6 --param vddl=1.32 (or 0).
-* The sensed rail is not up yet: VIN stays at 0 V while VDDH ramps to {vdd} in 10 us, and the
-* cross-coupled load pulls the off-side drain DA towards LT. Then VIN goes to 2.5 V (wide
-* difference against VTH = {vthr}) and back to 0 V. Prints the off-side drain's distance below
-* VDDH at VIN = 0, the pair's largest gate-to-drain voltage, and the largest voltage across any
-* hv gate of the two blocks (gate to drain, source and body) over the whole record.
-* Pass vthr, i0, vdd, vddl with --param.
+pair_stress VIN at 0 V with VDDH up
 .include cells/icefall_pair.sp
 .include cells/icefall_gain.sp
 .option method=gear reltol=1e-4 rshunt=1e13
 
+* supplies
 VH VDDH 0 PWL(0 0 10u {vdd})
 VL VDDL 0 PWL(0 0 10u {vddl})
+
+* bias stand-in
 IB VDDH NB {i0}
 XMB NB NB 0 0 sg13_hv_nmos w=8u l=2u ng=2
 
+* hold VIN at 0 V, then step it to 2.5 V and back
 VVI VINS 0 PWL(0 0 300u 0 310u 2.5 600u 2.5 610u 0)
 RVI VINS VIN 100k
 VVT VTHS 0 {vthr}
 RVT VTHS VTH 100k
 
+* pair and gain
 XP VDDH 0 VIN VTH NB DA DB LTOP icefall_pair
 XG VDDH 0 LTOP DA DB NB VG icefall_gain
 
+* shift stand-in
 XSH VG VDDL X 0 sg13_hv_nmos w=1u l=0.6u
 IPU PU 0 {0.6*i0}
 XPUD PU PU VDDL VDDL sg13_lv_pmos w=1u l=2u
@@ -36,6 +35,8 @@ let ltv = v(ltop)
 let tl = v(xp.tail)
 let n1 = v(xg.n1)
 let pb = v(xg.pbs)
+
+* measure the off-side drains below VDDH
 meas tran off_da_v find v(da) at=290u
 meas tran vddh_v find v(vddh) at=290u
 meas tran off_db_v find v(db) at=590u
@@ -43,14 +44,16 @@ meas tran lt0_v find v(ltop) at=290u
 let offside_below_vddh_v = vddh_v - off_da_v
 let offside_b_below_vddh_v = vddh_v - off_db_v
 let lt_below_vddh_v = vddh_v - lt0_v
-* pair gate to drain
+
+* take the pair's gate to drain
 let gd1 = abs(v(da) - v(vin))
 let gd2 = abs(v(db) - v(vth))
 let pair_gd_max_v = vecmax(gd1)
 if vecmax(gd2) > pair_gd_max_v
   let pair_gd_max_v = vecmax(gd2)
 end
-* every hv gate of both blocks against its drain, source and body
+
+* take every hv gate to its drain, source and body
 let pk = vecmax(abs(v(vin) - v(da)))
 let a1 = vecmax(abs(v(vin) - tl))
 let a2 = vecmax(abs(v(vin)))
@@ -78,6 +81,8 @@ foreach k a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19
   end
 end
 let vg_max_v = vecmax(v(vg))
+
+* print figures
 echo "RESULTS"
 print offside_below_vddh_v offside_b_below_vddh_v lt_below_vddh_v pair_gd_max_v hv_gate_peak_v vg_max_v
 print a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19

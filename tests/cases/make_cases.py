@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the synthetic records of tests/cases (generated files; run again to remake them).
-
-    python3 tests/cases/make_cases.py
-
-Every file it writes says in its title that it was generated here. The cases follow the
-specification (trip target and soa target tests) and design-review findings R1, R3 and R4.
-"""
+"""Synthetic records of the trip and soa tests."""
 import os
 import struct
 
@@ -26,6 +20,7 @@ def write_raw(name, cols, binary=False, cut=None):
         f"No. Points: {n}",
         "Variables:",
     ] + [f"\t{i}\t{c[0]}\t{c[1]}" for i, c in enumerate(cols)]
+    # write binary or ASCII values, then cut the file short if asked
     path = os.path.join(HERE, name)
     if binary:
         body = b"".join(struct.pack("<d", c[2][p]) for p in range(n) for c in cols)
@@ -67,12 +62,13 @@ def trip_record(name, order="rise_fall", rise=1.737, fall=1.717, **kw):
 
 
 def trip_cases():
+    # step at 1.737 V, both orders, truncated and empty
     trip_record("trip_step_1737.rec")
     trip_record("trip_fall_first.rec", order="fall_rise")
     trip_record("trip_truncated.rec", binary=True, cut=0.6)
     open(os.path.join(HERE, "trip_empty.rec"), "wb").close()
 
-    # R4: power-up with VIN standing while OUT moves, then the ramp
+    # power-up with VIN standing while OUT moves (R4)
     up = grid(1650, 1830, 1700, 1760)
     down = list(reversed(up))
     pre_x = [up[0]] * 8
@@ -82,13 +78,13 @@ def trip_cases():
     t = [i * 1e-5 for i in range(len(x))]
     write_raw("trip_powerup.rec", [("time", "time", t), ("v(vs)", "voltage", x), ("v(out)", "voltage", y)])
 
-    # R4: the turnaround point repeated, with OUT changing there (a time step of zero dx)
+    # turnaround point repeated, OUT changing there (R4)
     x = up + [up[-1]] + down[1:]
     y = out_of(up, 1.737, +1) + [VDDL] + out_of(down, 1.717, -1)
     t = [i * 1e-5 for i in range(len(x))]
     write_raw("trip_repeated_turn.rec", [("time", "time", t), ("v(vs)", "voltage", x), ("v(out)", "voltage", y)])
 
-    # R4: kickback at the edge: x runs back by 0.3 mV right after the step
+    # kickback of 0.3 mV after the step (R4)
     xk, yk = [], []
     for v in up:
         xk.append(v)
@@ -102,17 +98,17 @@ def trip_cases():
     t = [i * 1e-5 for i in range(len(xk))]
     write_raw("trip_kickback.rec", [("time", "time", t), ("v(vs)", "voltage", xk), ("v(out)", "voltage", yk)])
 
-    # R4: OUT steps the wrong way (down on the rising part)
+    # OUT stepping the wrong way (R4)
     y = [0.0 if v >= 1.737 else VDDL for v in up] + [0.0 if v > 1.717 else VDDL for v in down[1:]]
     x = up + down[1:]
     t = [i * 1e-5 for i in range(len(x))]
     write_raw("trip_wrong_way.rec", [("time", "time", t), ("v(vs)", "voltage", x), ("v(out)", "voltage", y)])
 
-    # R4: no step at all (OUT wobbles by 20 mV)
+    # no step, OUT wobbling by 20 mV (R4)
     y = [0.02 * ((i % 3) - 1) + 0.05 for i in range(len(x))]
     write_raw("trip_stepless.rec", [("time", "time", t), ("v(vs)", "voltage", x), ("v(out)", "voltage", y)])
 
-    # R4: OUT crosses twice on the rising part (a glitch)
+    # glitch on the rising part (R4)
     y = out_of(up, 1.737, +1) + out_of(down, 1.717, -1)
     i = up.index(1.79)
     y[i] = 0.0
@@ -138,20 +134,20 @@ def soa_case(name, body, nodes, tend=1e-6, npts=11):
 
 
 def soa_cases():
-    # the specification's: one thin-oxide gate sees 3.3 V (must be flagged)
+    # thin-oxide gate at 3.3 V, flagged
     soa_case("soa_lv_gate_33", """
 XM1 d g 0 0 sg13_lv_nmos w=1u l=0.13u
 XM2 d2 g2 0 0 sg13_hv_nmos w=1u l=0.6u
 """, {"d": 0.0, "g": 3.3, "d2": 1.0, "g2": 1.0})
-    # R1: 3.4 V gate to drain on an hv NMOS (flagged)
+    # hv NMOS gate to drain 3.4 V, flagged (R1)
     soa_case("soa_hv_gd_34", """
 XM1 d g 0 0 sg13_hv_nmos w=1u l=0.6u
 """, {"d": 3.4, "g": 0.0})
-    # R1: 3.6 V drain to body on an hv PMOS (passes: 3.7 V rating)
+    # hv PMOS drain to body 3.6 V, passing (R1)
     soa_case("soa_hv_db_36", """
 XM1 d g s b sg13_hv_pmos w=1u l=0.5u
 """, {"d": 0.0, "g": 0.5, "s": 0.4, "b": 3.6})
-    # the same pair through a subcircuit, to check the flattening of node names
+    # the same pair inside a subcircuit
     soa_case("soa_hier", """
 .subckt cell a y vdd
 XM1 y a vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -159,24 +155,24 @@ XM2 y a 0 0 sg13_hv_nmos w=1u l=0.6u
 .ends
 X1 in out vh cell
 """, {"in": 3.3, "out": 0.0, "vh": 3.3, "x1.unused": 0.0})
-    # R3: no device at all
+    # no device (R3)
     soa_case("soa_no_device", """
 R1 a 0 1k
 """, {"a": 1.0})
-    # R3: a MOS with no rating (a primitive device)
+    # primitive MOS without a rating (R3)
     soa_case("soa_unrated", """
 M1 d g 0 0 nmos_generic w=1u l=1u
 XM2 d g 0 0 sg13_hv_nmos w=1u l=0.6u
 """, {"d": 1.0, "g": 1.0})
-    # R1: an hv NMOS shorter than its least length 0.6 um
+    # hv NMOS below 0.6 um (R1)
     soa_case("soa_short_hv", """
 XM1 d g 0 0 sg13_hv_nmos w=1u l=0.45u
 """, {"d": 1.0, "g": 1.0})
-    # R3: a record that ends before the deck's stop time (checked with --tstop 2e-6)
+    # record ending before --tstop 2e-6 (R3)
     soa_case("soa_early_end", """
 XM1 d g 0 0 sg13_hv_nmos w=1u l=0.6u
 """, {"d": 1.0, "g": 1.0}, tend=1e-6)
-    # R3: a terminal node missing from the record
+    # terminal node missing (R3)
     soa_case("soa_missing_node", """
 XM1 d g 0 0 sg13_hv_nmos w=1u l=0.6u
 """, {"d": 1.0})
