@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""The model bench: the Verilog-A model's trip points against the extracted comparator.
-
-    python3 tools/modelbench.py [--config signoff/icefall_sense.toml] [--vthr 1.0,1.75,2.5]
-
-A command bench (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and
-SIGNOFF_VDDL). At each threshold it runs the trip bench's deck (benches/trip.sp, the 100 V/s
-ramp up and down through 100 kOhm) twice in folders of its own:
-- ext_VTHR: on the comparator that signoff gives (the extracted layout), through the header and
-  the netlist, exactly as tools/runbench.py runs the trip bench (the same retries);
-- model_VTHR: on the model, the deck's DUT line replaced by the model instance
-  `NDUT vin vth out vddh vddl 0 icefall_sense_CORNER` (model/params.inc holds one .model card a
-  corner) and the model's OSDI loaded from the configuration's spice.osdi (signoff puts it in
-  the .spiceinit of its decks, not in a command bench's header, so this bench reads the key).
-Both records are read by tools/trip.py. Prints, for each threshold, each trip minus VTH of both
-(mV) and their difference; then, for the datasheet and no row, the delay bench's rising and
-falling delays (benches/delay.sp, 50 mV overdrive, VTH 1.75 V) of both; then trip_error_mv, the
-largest rising or falling trip difference.
-Exits non-zero when any simulation or trip extraction fails, or the corner has no model card.
-"""
+"""Model bench: fit at the corner, then trips against the extracted comparator."""
 import argparse
 import os
 import pathlib
@@ -25,17 +7,27 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spicerun import ROOT, STDCELL, spiceinit  # noqa: E402
 import runbench  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+
 DECK = ROOT / "benches" / "trip.sp"
 DELAY = ROOT / "benches" / "delay.sp"
-TPD = re.compile(r"^(tpd_rise_us|tpd_fall_us) = ([-+0-9.eE]+)\s*$", re.M)
+IDD = ROOT / "benches" / "idd.sp"
 PARAMS = ROOT / "model" / "params.inc"
 DUT = re.compile(r"^\s*xdut\s", re.I)
 TRIP = re.compile(r"^(trip_rise_v|trip_fall_v) = ([-+0-9.eE]+)\s*$", re.M)
+TPD = re.compile(r"^(tpd_rise_us|tpd_fall_us) = ([-+0-9.eE]+)\s*$", re.M)
+FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
+
+
+def log(msg):
+    print(f"modelbench: {msg}", file=sys.stderr, flush=True)
 
 
 def tag(v):
@@ -43,14 +35,13 @@ def tag(v):
 
 
 def with_vthr(text, vthr):
-    """The deck with `.param vthr` placed after its title and includes (signoff's header gives
-    no vthr to this bench: the bench sweeps it)."""
+    """The deck with `.param vthr` after its includes (the bench sweeps it)."""
     lines = text.splitlines()
     k = max(i for i, l in enumerate(lines) if l.lower().startswith(".include")) + 1
     return "\n".join(lines[:k] + [f".param vthr={vthr}"] + lines[k:]) + "\n"
 
 
-def model_deck(deck, header, card, f, extra):
+def model_deck(deck, header, card, f, extra, params=PARAMS):
     """A bench deck with the model in place of the comparator (same sources, load, steps)."""
     src = deck.read_text().splitlines()
     body, n = [], 0
@@ -66,12 +57,20 @@ def model_deck(deck, header, card, f, extra):
         body.append(l)
     if n != 1:
         raise SystemExit(f"modelbench: {deck.name} has {n} DUT lines, expected 1")
-    head = [src[0], f".include {header}", f".include {STDCELL}", f".include {PARAMS}"]
+    head = [src[0], f".include {header}", f".include {STDCELL}", f".include {params}"]
     return "\n".join(head + runbench.attempt_lines(body, f, extra)) + "\n"
 
 
+def block_deck(deck, header, params, f, extra):
+    """A block deck on the corner's header, its parameters after it."""
+    src = deck.read_text().splitlines()
+    head = [src[0], f".include {header}", f".include {STDCELL}"]
+    head += [f".param {k}={v}" for k, v in params.items()]
+    return "\n".join(head + runbench.attempt_lines(src[1:], f, extra)) + "\n"
+
+
 def tstop(deck):
-    """The stop time of the deck's (first) transient, in seconds, for tools/trip.py."""
+    """Stop time of the deck's first transient (s)."""
     for l in deck.read_text().splitlines():
         tok = l.split()
         if tok and tok[0].lower() == "tran" and len(tok) >= 3:
@@ -94,74 +93,111 @@ def trips(d, vddl, vthr):
 
 
 def main():
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(description="The model bench, a command bench of signoff.")
     ap.add_argument("--config", default="signoff/icefall_sense.toml")
     ap.add_argument("--vthr", default="1.0,1.75,2.5")
     a = ap.parse_args()
     vthrs = [float(v) for v in a.vthr.split(",") if v.strip()]
     if not vthrs:
-        print("modelbench: no threshold to run", file=sys.stderr)
+        log("no threshold to run")
         return 2
     env = os.environ
     try:
         d = pathlib.Path(env["SIGNOFF_DIR"])
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        corner, vddl = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDDL"])
+        corner, vdd, vddl = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDL"])
     except KeyError as e:
-        print(f"modelbench: {e.args[0]} is not set (run through signoff)", file=sys.stderr)
+        log(f"{e.args[0]} is not set (run through signoff)")
         return 2
     osdi = tomllib.loads((ROOT / a.config).read_text()).get("spice", {}).get("osdi", [])
     if not osdi:
-        print(f"modelbench: {a.config} names no spice.osdi", file=sys.stderr)
+        log(f"{a.config} names no spice.osdi")
         return 1
     for o in osdi:
         if not (ROOT / o).is_file():
-            print(f"modelbench: {o} is missing (make model)", file=sys.stderr)
+            log(f"{o} is missing (make model)")
             return 1
-    card = f"icefall_sense_{corner}"
-    if not re.search(rf"^\.model\s+{card}\s", PARAMS.read_text(), re.M | re.I):
-        print(f"modelbench: {PARAMS.name} has no card {card}", file=sys.stderr)
-        return 1
-    def run(kind, deck, folder, vthr):
-        """The deck at VTH vthr on the extracted comparator (kind ext) or on the model, in
-        SIGNOFF_DIR/folder; returns the finished attempt's log."""
-        r = d / folder
-        r.mkdir(exist_ok=True)
-        if kind == "ext":
-            (r / ".spiceinit").write_text(spiceinit())
-            text_for = lambda f, x: with_vthr(runbench.deck_text(deck, header, netlist, f, x), vthr)
-        else:
-            (r / ".spiceinit").write_text(spiceinit() + "".join(f"osdi {ROOT / o}\n" for o in osdi))
-            text_for = lambda f, x: with_vthr(model_deck(deck, header, card, f, x), vthr)
-        k, how, log = runbench.simulate(r, text_for)
-        print(f"* modelbench: {kind} {deck.name} at VTH {vthr} V, attempt {k} ({how})")
-        return r, log
+    name = f"icefall_sense_{corner}"
 
-    errs = []
-    try:
-        for vthr in vthrs:
-            res = {}
+    def run(kind, text_for, folder, what):
+        """Run one deck in SIGNOFF_DIR/folder; its finished attempt's log."""
+        r = d / folder
+        r.mkdir(parents=True, exist_ok=True)
+        init = spiceinit(ROOT)
+        if kind == "model":
+            init += "".join(f"osdi {ROOT / o}\n" for o in osdi)
+        (r / ".spiceinit").write_text(init)
+        k, how, text = runbench.simulate(r, text_for)
+        print(f"* modelbench: {what} in {folder}, attempt {k} ({how})")
+        log(f"{what} done (attempt {k})")
+        return r, text
+
+    def block(deck, params, label):
+        _, text = run("block", lambda f, x: block_deck(ROOT / deck, header, params, f, x),
+                      f"blocks/{label}", pathlib.Path(deck).name)
+        return {k: float(v) for k, v in FIG.findall(text)}
+
+    def idd():
+        _, text = run("ext", lambda f, x: runbench.deck_text(IDD, header, netlist, f, x), "idd",
+                      "idd.sp on the extracted comparator")
+        figs = {k: float(v) for k, v in FIG.findall(text)}
+        return fit.need(figs, ["vddh_ua_lo", "vddh_ua_hi", "vddl_ua_lo", "vddl_ua_hi"], "idd")
+
+    def ext_text(deck, vthr):
+        return lambda f, x: with_vthr(runbench.deck_text(deck, header, netlist, f, x), vthr)
+
+    def model_text(deck, vthr, card):
+        return lambda f, x: with_vthr(model_deck(deck, header, name, f, x, card), vthr)
+
+    errs, jobs = [], {}
+    with ThreadPoolExecutor(2) as pool:
+        try:
+            # start the extracted runs, which need no card
+            jobs[("ext", "delay")] = pool.submit(run, "ext", ext_text(DELAY, 1.75), "delay_ext",
+                                                 "ext delay.sp at VTH 1.75 V")
+            for vthr in vthrs:
+                jobs[("ext", vthr)] = pool.submit(run, "ext", ext_text(DECK, vthr), f"ext_{tag(vthr)}",
+                                                  f"ext trip.sp at VTH {vthr} V")
+
+            # fit the card from block runs at this corner
+            log(f"fitting {name} from block runs")
+            g = fit.measure(block, idd, vdd)
+            card = d / fit.CARD
+            card.write_text(fit.card(corner, g))
+            for k, v in fit.figures(g):
+                print(f"{k} = {v:.4f}")
+
+            # run the model through the same decks
+            jobs[("model", "delay")] = pool.submit(run, "model", model_text(DELAY, 1.75, card), "delay_model",
+                                                   "model delay.sp at VTH 1.75 V")
+            for vthr in vthrs:
+                jobs[("model", vthr)] = pool.submit(run, "model", model_text(DECK, vthr, card),
+                                                    f"model_{tag(vthr)}", f"model trip.sp at VTH {vthr} V")
+
+            # compare trips
+            for vthr in vthrs:
+                res = {kind: trips(jobs[(kind, vthr)].result()[0], vddl, vthr) for kind in ("ext", "model")}
+                t = tag(vthr)
+                for i, edge in enumerate(("rise", "fall")):
+                    e, m = res["ext"][i], res["model"][i]
+                    errs.append(1e3 * (m - e))
+                    print(f"ext_{edge}_{t}_mv = {1e3 * (e - vthr):.4f}")
+                    print(f"model_{edge}_{t}_mv = {1e3 * (m - vthr):.4f}")
+                    print(f"err_{edge}_{t}_mv = {errs[-1]:.4f}")
+
+            # print both delays at VTH 1.75 V, for the datasheet
             for kind in ("ext", "model"):
-                r, _ = run(kind, DECK, f"{kind}_{tag(vthr)}", vthr)
-                res[kind] = trips(r, vddl, vthr)
-            t = tag(vthr)
-            for i, edge in enumerate(("rise", "fall")):
-                e, m = res["ext"][i], res["model"][i]
-                errs.append(1e3 * (m - e))
-                print(f"ext_{edge}_{t}_mv = {1e3 * (e - vthr):.4f}")
-                print(f"model_{edge}_{t}_mv = {1e3 * (m - vthr):.4f}")
-                print(f"err_{edge}_{t}_mv = {errs[-1]:.4f}")
-        # for the datasheet (no row): the delay bench at VTH 1.75 V on both
-        for kind in ("ext", "model"):
-            r, log = run(kind, DELAY, f"delay_{kind}", 1.75)
-            got = dict(TPD.findall(log))
-            if set(got) != {"tpd_rise_us", "tpd_fall_us"}:
-                raise runbench.RunFailed(f"the delay deck printed no delays in {r}")
-            for name, v in sorted(got.items()):
-                print(f"{kind}_{name} = {float(v):.4f}")
-    except runbench.RunFailed as e:
-        print(f"modelbench: {e}", file=sys.stderr)
-        return 1
+                r, text = jobs[(kind, "delay")].result()
+                got = dict(TPD.findall(text))
+                if set(got) != {"tpd_rise_us", "tpd_fall_us"}:
+                    raise runbench.RunFailed(f"the delay deck printed no delays in {r}")
+                for k, v in sorted(got.items()):
+                    print(f"{kind}_{k} = {float(v):.4f}")
+        except (runbench.RunFailed, RuntimeError) as e:
+            for j in jobs.values():
+                j.cancel()
+            log(str(e))
+            return 1
     print(f"trip_error_mv = {max(abs(e) for e in errs):.4f}")
     return 0
 
