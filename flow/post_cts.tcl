@@ -1,10 +1,10 @@
-# After clock tree synthesis of icefall_sense_rx (POST_CTS_TCL; SKIP_CTS_REPAIR_TIMING = 1).
-# The SDC's port delays count from the mean clock arrival at the registers; before the tree
-# that is the ideal clock, so the SDC is read again now that the tree is built, and at_mean_arrival
-# gives each port delay a -reference_pin at the register nearest the mean, at every corner.
-# Then the repair that the flow skipped, and legalisation of what it inserted.
+# icefall_sense_rx repair after the clock tree
+
+# read the SDC again, so that the port delays count from the built tree
 set ::clock_tree_built 1
 source $::env(ICEFALL_RX_SDC)
+
+# repair timing and legalise what it inserted
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement

@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""The receiver logic's ORFS flow on ihp-sg13g2, RTL to GDS, and its figures.
-
-    python3 flow/run.py [OUT]        from the project's root; OUT defaults to build/flow
-
-Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=OUT finish` in OUT
-(every output of the flow lands in OUT/{logs,objects,reports,results}/ihp-sg13g2/
-icefall_sense_rx/base; the four folders of this design are emptied first), then the kit's
-KLayout DRC deck on the final GDS in OUT/klayout_drc, and prints one figure a line as
-`name = number`:
-
-  setup_slack_ns, hold_slack_ns   worst over the flow's corners (slow, fast), final stage
-  drc_violations                  the detailed router's final count
-  antenna_violations              nets that fail the final antenna check
-  area_um2, core_area_um2         standard-cell area without fill; core area
-  cells                           instances without fill cells (the kit has no tap cells)
-  klayout_drc_violations          markers of the kit's KLayout deck on the final GDS
-
-Every figure is read from the flow's own reports and logs (named below where each is read)
-and checked against a second report of the same run where the flow writes one. A failed flow
-step, a missing file or an unparsed figure ends the script with a non-zero status before any
-figure is printed. Python standard library only.
-"""
+"""OpenROAD flow and figures of the receiver logic."""
 
 import json
 import os
@@ -35,8 +14,9 @@ from pathlib import Path
 DESIGN = "icefall_sense_rx"
 PLATFORM = "ihp-sg13g2"
 VARIANT = "base"
-FLOW = Path(__file__).resolve().parent          # flow/ of the project
-NUM_CORES = "2"                                 # the machine is shared: two cores at most
+FLOW = Path(__file__).resolve().parent
+NUM_CORES = "2"
+DRC_THREADS = 1
 
 
 class FlowError(Exception):
@@ -45,6 +25,10 @@ class FlowError(Exception):
 
 def fail(message):
     raise FlowError(message)
+
+
+def progress(message):
+    print(f"flow: {message}", file=sys.stderr, flush=True)
 
 
 def read(path):
@@ -75,9 +59,8 @@ def agree(name, a, b, tol, sources):
 
 
 def python_with(module, why):
-    """A Python that imports module: the project's PYTHON_EXE, else python3, else the system's.
-    The kit's run_drc.py needs klayout; ORFS's Makefile runs its scripts/defaults.py with
-    PYTHON_EXE, which imports yaml, and the project's PYTHON_EXE (KLayout's) may lack it."""
+    # ORFS runs its defaults.py with PYTHON_EXE, which needs yaml, and KLayout's own Python
+    # may lack it, so each caller asks for the module it needs.
     for exe in (os.environ.get("PYTHON_EXE"), sys.executable, shutil.which("python3"), "/usr/bin/python3"):
         if not exe:
             continue
@@ -88,26 +71,32 @@ def python_with(module, why):
 
 
 def run_flow(out, log):
+    # check the tools
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         fail("FLOW_HOME is not set to an ORFS flow folder")
     for tool in ("make", "yosys", "openroad", "klayout"):
         if not shutil.which(tool):
             fail(f"{tool} is not on PATH")
-    # Start from nothing: only this design's folders in OUT are removed.
+
+    # clear this design's folders only
     for kind in ("logs", "objects", "reports", "results"):
         shutil.rmtree(out / kind / PLATFORM / DESIGN / VARIANT, ignore_errors=True)
+
+    # run make finish in OUT
+    # The tools drop files in their working folder, so it is OUT.
     cmd = ["make", "-f", str(Path(flow_home, "Makefile")),
            f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={out}",
            f"NUM_CORES={NUM_CORES}", f"PYTHON_EXE={python_with('yaml', 'for ORFS; Debian python3-yaml')}", "finish"]
+    progress(f"ORFS started on {NUM_CORES} cores, log {log}")
     with open(log, "w") as fh:
         fh.write(" ".join(cmd) + "\n")
         fh.flush()
-        # cwd = OUT, so that nothing the tools drop in their working folder lands elsewhere.
         status = subprocess.run(cmd, cwd=out, stdout=fh, stderr=subprocess.STDOUT).returncode
     if status != 0:
         tail = read(log).splitlines()[-30:]
         fail(f"the flow failed (make exit {status}); end of {log}:\n" + "\n".join(tail))
+    progress("ORFS finished")
 
 
 def flow_figures(out):
@@ -118,9 +107,7 @@ def flow_figures(out):
         fail(f"no final GDS or database in {results}")
     fig = {}
 
-    # Timing: the metrics of the final stage (logs/6_report.json, written by report_metrics
-    # after extraction with the platform's RCX rules), worst over all loaded corners;
-    # checked against reports/6_finish.rpt of the same session.
+    # setup slack
     final = json.loads(read(logs / "6_report.json"))
     finish_rpt = read(reports / "6_finish.rpt")
     fig["setup_slack_ns"] = metric(final, "finish__timing__setup__ws", "6_report.json")
@@ -129,6 +116,8 @@ def flow_figures(out):
         fail("no 'worst slack max' in 6_finish.rpt")
     agree("setup_slack_ns", fig["setup_slack_ns"], float(rpt_setup.group(1)), 0.006,
           "6_report.json, 6_finish.rpt")
+
+    # hold slack
     fig["hold_slack_ns"] = metric(final, "finish__timing__hold__ws", "6_report.json")
     min_part = re.search(r"report_checks -path_delay min\n-+\n(.*?)\n=====", finish_rpt, re.S)
     if not min_part:
@@ -139,14 +128,14 @@ def flow_figures(out):
         fail("no slack in the min-delay paths of 6_finish.rpt")
     agree("hold_slack_ns", fig["hold_slack_ns"], min(min_slacks), 0.006,
           "6_report.json, 6_finish.rpt")
-    # Both corners were loaded in that session (its log_cmd lines in 6_report.log).
+
+    # check both corners loaded
     report_log = read(logs / "6_report.log")
     for corner in ("slow", "fast"):
         if not re.search(rf"^read_liberty -corner {corner} ", report_log, re.M):
             fail(f"the final stage did not load the {corner} corner (6_report.log)")
 
-    # Detailed routing: the last 'Number of violations' of logs/5_2_route.log, which is the
-    # router's final count; the same as the route metrics and the entries of 5_route_drc.rpt.
+    # router violations
     route_log = read(logs / "5_2_route.log")
     drc = last_int(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", route_log, "5_2_route.log")
     route = json.loads(read(logs / "5_2_route.json"))
@@ -156,8 +145,7 @@ def flow_figures(out):
     agree("drc_violations", drc, entries, 0, "5_2_route.log, 5_route_drc.rpt")
     fig["drc_violations"] = drc
 
-    # Antennas: check_antennas after the router's last pass (the last ANT-0002 line of
-    # 5_2_route.log, nets in violation); the same as the route metrics.
+    # antenna violations
     ant_nets = last_int(r"\[INFO ANT-0002\] Found (\d+) net violations", route_log, "5_2_route.log")
     ant_pins = last_int(r"\[INFO ANT-0001\] Found (\d+) pin violations", route_log, "5_2_route.log")
     agree("antenna_violations", ant_nets,
@@ -167,9 +155,7 @@ def flow_figures(out):
         fail(f"antenna check: {ant_nets} nets but {ant_pins} pins in violation")
     fig["antenna_violations"] = ant_nets
 
-    # Area: standard cells without fill (6_report.json; 'Design area' of 6_report.log, which
-    # report_design_area rounds to 1 um2), and the core (6_report.json; IFP-0102 of the
-    # floorplan's log).
+    # cell and core area
     fig["area_um2"] = metric(final, "finish__design__instance__area__stdcell", "6_report.json")
     design_area = last_int(r"^Design area (\d+) um\^2", report_log, "6_report.log")
     agree("area_um2", fig["area_um2"], design_area, 0.5, "6_report.json, 6_report.log")
@@ -180,8 +166,7 @@ def flow_figures(out):
     agree("core_area_um2", fig["core_area_um2"], float(ifp.group(1)), 0.1,
           "6_report.json, 2_1_floorplan.log")
 
-    # Cells: report_cell_usage in 6_report.log, its total less fill and tap cells; the same
-    # as the metric of standard-cell instances, which leaves fill out.
+    # cells without fill
     start = report_log.find("Cell type report:")
     usage = report_log[start:] if start >= 0 else ""
     total = re.search(r"^\s+Total\s+(\d+)", usage, re.M)
@@ -191,14 +176,12 @@ def flow_figures(out):
     fig["cells"] = int(total.group(1)) - physical
     agree("cells", fig["cells"], metric(final, "finish__design__instance__count__stdcell",
                                         "6_report.json"), 0, "6_report.log, 6_report.json")
+    progress("figures read from the reports")
     return fig, results / "6_final.gds"
 
 
 def klayout_drc(gds, out):
-    """The kit's KLayout deck (run_drc.py): main rule set (front end, back end, pins, forbidden
-    layers, off-grid, angles, recommended rules), the extra rules (sg13g2_maximal) and the
-    antenna deck; density left out, as the flow puts no metal fill. Returns the marker count
-    of the merged result database."""
+    # find the kit's runner
     pdk = os.environ.get("PDK_ROOT")
     deck = Path(pdk or "/nonexistent", "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
     if not deck.is_file():
@@ -206,22 +189,36 @@ def klayout_drc(gds, out):
     run_dir = out / "klayout_drc"
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    # The flow's GDS carries each pin on the pin datatype (2) over its drawn shape (0), which
-    # the deck's Pin rules read as they are: nothing is copied between datatypes.
+
+    # run main, extra and antenna decks
+    # Density is left out, since the flow adds no metal fill. run_drc.py hands --density_thr to
+    # every deck as its thread count, despite the name, and --mp=1 runs the decks one after
+    # another, so that KLayout stays on one thread throughout.
     cmd = [python_with("klayout.db", "for the kit's run_drc.py; set PYTHON_EXE"), str(deck), f"--path={gds}", f"--topcell={DESIGN}",
-           f"--run_dir={run_dir}", "--no_density", "--antenna", f"--density_thr={NUM_CORES}"]
+           f"--run_dir={run_dir}", "--no_density", "--antenna", "--mp=1", f"--density_thr={DRC_THREADS}"]
     log = run_dir / "run_drc.log"
+    progress(f"KLayout DRC started on {DRC_THREADS} thread, log {log}")
     with open(log, "w") as fh:
         status = subprocess.run(cmd, cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT).returncode
     text = read(log)
-    # run_drc.py exits 1 on violations and also when a deck crashes: tell them apart by its
-    # verdict line, and require a log of each deck.
+
+    # tell violations from crashes
+    # run_drc.py exits 1 on both.
     if not ((status == 0 and "DRC Check Passed" in text) or
             (status == 1 and "Violations were detected" in text and "Traceback" not in text)):
         fail(f"the kit's KLayout DRC did not finish (exit {status}); see {log}")
+
+    # check each deck's threads
     for part in ("main", "sg13g2_maximal", "antenna"):
-        if not (run_dir / f"{gds.stem}_{DESIGN}_{part}.log").is_file():
+        part_log = run_dir / f"{gds.stem}_{DESIGN}_{part}.log"
+        if not part_log.is_file():
             fail(f"KLayout DRC: no log of the {part} deck in {run_dir}")
+        threads = re.search(r"klayout will use (\d+) thread", read(part_log), re.I)
+        if not threads or int(threads.group(1)) != DRC_THREADS:
+            fail(f"KLayout DRC: the {part} deck did not report {DRC_THREADS} thread ({part_log})")
+        progress(f"KLayout DRC {part} deck done, {threads.group(0)}")
+
+    # count the markers
     dbs = list(run_dir.glob("*.lyrdb"))
     if len(dbs) != 1:
         fail(f"KLayout DRC: expected one merged result database in {run_dir}, found {len(dbs)}")
@@ -239,6 +236,8 @@ def klayout_drc(gds, out):
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/flow").resolve()
     out.mkdir(parents=True, exist_ok=True)
+
+    # run the flow, then the DRC
     try:
         t0 = time.monotonic()
         run_flow(out, out / "flow.log")
@@ -249,6 +248,8 @@ def main(argv):
     except FlowError as err:
         print(f"flow/run.py: {err}", file=sys.stderr)
         return 1
+
+    # print the figures
     print(f"# ORFS flow {t1 - t0:.0f} s, KLayout DRC {t2 - t1:.0f} s, on {NUM_CORES} cores; outputs in {out}")
     if rules:
         print("# KLayout DRC rules broken: " + ", ".join(rules))

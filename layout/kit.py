@@ -1,7 +1,6 @@
-"""Drawing helpers of the icefall-sense layout, shared by the top (icefall_sense.py) and its three
-regions (bias.py, pair.py, shift.py): the kit's PCells placed one at a time, and boxes, wires,
-vias, guard rings and pins drawn by hand. Units are um; every coordinate is snapped to the 5 nm
-grid. Metals 1 to 3 are the blocks' own; Metals 4 and 5 belong to the top cell."""
+#!/usr/bin/env python3
+"""Drawing helpers of the icefall-sense layout."""
+
 import os
 import shutil
 import sys
@@ -11,9 +10,9 @@ P = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/pyth
 sys.path[:0] = [P, P + "/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
 
-# The kit's PCell library writes each preprocessed PCell module to a fixed name in the temporary
-# folder and deletes it after loading, so two layouts drawn at once (signoff builds its faults in
-# parallel) remove each other's files. Give this run a temporary folder of its own.
+# Load the kit's PCell library from a temporary folder of this run's own. The library writes
+# each module to a fixed name there and deletes it after loading, so two layouts drawn at once
+# (signoff builds its faults in parallel) would remove each other's files.
 tempfile.tempdir = tempfile.mkdtemp(prefix="icefall_layout_")
 try:
     import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
@@ -21,6 +20,7 @@ finally:
     shutil.rmtree(tempfile.tempdir, ignore_errors=True)
     tempfile.tempdir = None
 
+# layout and layers, in um
 LY = db.Layout()
 LY.technology_name = "sg13g2"
 LY.dbu = 0.001
@@ -42,7 +42,7 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def wire(cell, m, x0, y0, x1, y1, w=0.2):
-    """Straight wire on metal m from (x0,y0) to (x1,y1), ends extended by w/2."""
+    """Straight wire on metal m, ends extended by w/2."""
     h = w / 2
     if abs(y0 - y1) < 1e-9:
         box(cell, MET[m], min(x0, x1) - h, y0 - h, max(x0, x1) + h, y0 + h)
@@ -53,15 +53,16 @@ def wire(cell, m, x0, y0, x1, y1, w=0.2):
 
 
 def via(cell, x, y, lo, hi, pad=0.29):
-    """Via stack from metal lo to metal hi at (x, y): 0.19 um cuts, square pads enclosing each
-    cut by 0.05 um. Metal1's pad is 0.31 um, so that a pad on a short strip has M1.d's area;
-    a pad that the stack passes through is stretched to 0.5 x 0.29 um along x, so that alone it
-    has Metal2-5's 0.144 um2 (Mn.d)."""
+    """Via stack from metal lo to metal hi at (x, y)."""
+    # Metal1's pad is 0.31 um, so that a pad on a short strip has M1.d's area. A pad that the
+    # stack passes through is stretched to 0.5 x 0.29 um, so that alone it has Mn.d's 0.144 um2.
     for m in range(lo, hi + 1):
         p = max(pad, 0.31) if m == 1 else pad
         box(cell, MET[m], x - p / 2, y - p / 2, x + p / 2, y + p / 2)
         if lo < m < hi:
             box(cell, MET[m], x - 0.25, y - 0.145, x + 0.25, y + 0.145)
+
+    # cuts of 0.19 um
     for v in range(lo, hi):
         box(cell, VIA[v], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
@@ -77,13 +78,15 @@ def rects(pc, layer):
 
 
 class Dev:
-    """One kit PCell placed at (x, y) (R0). sd: Metal1 source/drain strips left to right;
-    gates: GatPoly fingers; w: the finger width (strip height)."""
+    """One kit PCell placed at (x, y), with its Metal1 strips (sd) and gate fingers."""
 
     def __init__(self, cell, kind, x, y, w, l, ng=1):
+        # place the PCell
         pc = LY.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": ng})
         self.cell, self.x, self.y = cell, g(x), g(y)
         cell.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(self.x, self.y)))
+
+        # read its geometry
         act = rects(pc, ACTIV)
         ab = (min(a[0] for a in act), min(a[1] for a in act), max(a[2] for a in act), max(a[3] for a in act))
         self.sd = [(r[0] + self.x, r[1] + self.y, r[2] + self.x, r[3] + self.y)
@@ -102,12 +105,11 @@ class Dev:
         return (s[0] + s[2]) / 2
 
     def sd_via(self, i, y, hi=2):
-        """Via from strip i up to metal hi at height y (inside the strip)."""
+        """Via from strip i up to metal hi at height y."""
         via(self.cell, self.sx(i), y, 1, hi)
 
     def gate(self, side="top", vias=None):
-        """Tie every finger's gate by a poly bar beyond the active edge, contact it, and
-        return the y of the Metal1 bar over the contacts (x span: the fingers)."""
+        """Tie the gate fingers by a contacted poly bar; return the y of its Metal1."""
         a = self.act
         if side == "top":
             y0, yc, ym = a[3] + 0.10, a[3] + 0.40, a[3] + 0.40
@@ -116,6 +118,8 @@ class Dev:
         y1 = yc + (0.15 if side == "top" else -0.15)
         xs = [self.gx(i) for i in range(len(self.gates))]
         gl, gr = self.gates[0][0], self.gates[-1][2]
+
+        # draw bar and contacts
         box(self.cell, POLY, min(gl, xs[0] - 0.15), y0, max(gr, xs[-1] + 0.15), y1)
         for x in xs:
             box(self.cell, CONT, x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
@@ -124,27 +128,30 @@ class Dev:
 
 
 def ring(cell, kind, x0, y0, x1, y1):
-    """Guard ring whose outer edge is (x0,y0)-(x1,y1): ptap1 bars 0.78 um wide (kind 'p', to
-    VSS) or ntap1 bars 1 um wide (kind 'n', NBL.a), tied by one Metal1 band as wide as the
-    PCells' own. Left and right bars run full height; the top and bottom bars sit between
-    them, abutting for ptap1 and 0.25 um short of them for ntap1 (the PCells' corner
-    contacts would be closer than Cnt.b; the nBuLay and NWell still merge). Returns the
-    inner edge (x0, y0, x1, y1)."""
+    """Guard ring, ptap (kind 'p') or ntap ('n'), outer edge given; returns its inner edge."""
+    # bar widths
+    # ptap1 bars are 0.78 um wide, ntap1 bars 1 um for NBL.a.
     t, ins, gap, name = (0.78, 0.14, 0.0, "ptap1") if kind == "p" else (1.0, 0.08, 0.25, "ntap1")
     def bar(x, y, w, l):
         pc = LY.create_cell(name, "SG13_dev", {"w": f"{g(w):.3f}u", "l": f"{g(l):.3f}u"})
         cell.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(g(x), g(y))))
+
+    # place the four bars
+    # The top and bottom ntap1 bars stop 0.25 um short of the sides, since the PCells' corner
+    # contacts would break Cnt.b. The nBuLay and NWell still merge.
     bar(x0, y0, t, y1 - y0)
     bar(x1 - t, y0, t, y1 - y0)
     bar(x0 + t + gap, y0, x1 - x0 - 2 * (t + gap), t)
     bar(x0 + t + gap, y1 - t, x1 - x0 - 2 * (t + gap), t)
+
+    # tie them in Metal1
     for (a, b, c, d) in ((x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1), (x0, y0, x0 + t, y1), (x1 - t, y0, x1, y1)):
         box(cell, MET[1], a + ins, b + ins, c - ins, d - ins)
     return (x0 + t, y0 + t, x1 - t, y1 - t)
 
 
 def tgo(cell, x0, y0, x1, y1):
-    """ThickGateOx over an hv group (one shape, so the devices' own TGO merge; TGO.e)."""
+    """ThickGateOx over an hv group, one shape so that the devices' own merge (TGO.e)."""
     box(cell, TGO, x0, y0, x1, y1)
 
 
@@ -153,12 +160,11 @@ def nwell(cell, x0, y0, x1, y1):
 
 
 def pin(cell, pins, net, x, y):
-    """A region's pin: a 0.4 um Metal3 pad at (x, y), on which the top cell drops a Via3 to
-    Metal4. Recorded in pins[net] (a list: a net may have several pins)."""
+    """A region's pin, a 0.4 um Metal3 pad, recorded in pins[net]."""
     box(cell, MET[3], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     pins.setdefault(net, []).append((g(x), g(y)))
 
 
 def place(top, cell, x, y):
-    """Place sub-cell `cell` in `top` at (x, y), unrotated."""
+    """Place cell in top at (x, y), unrotated."""
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(g(x), g(y))))

@@ -1,27 +1,8 @@
-// icefall_sense_rx_tb: the bench of the receiver logic (rtl/icefall_sense_rx.sv).
-//
-// A reference model written from the RTL's header comment runs beside the design and is
-// compared with level_o, rise_o, fall_o and irq_o once every clock, 500 ps before the next
-// rising edge, after every input change of that clock. Directed parts add checks of their own,
-// written from the header and not from the model: the glitch sweep, the latency, the events
-// across their clears, the mask, reset and a change of filt_len_i while a count runs. Then
-// random cycles. Every input changes between PH_MIN and PH_MAX after a rising edge, at a
-// phase drawn from the bench's own fixed-seed generator, never on an edge.
-//
-// Latency, from the header: a step of sense_i between rising edges 0 and 1 is sampled into
-// sync_q[0] by edge 1 and reaches sync_q[1] (the synchronised level) at edge 2; it then
-// differs from level_o on edges 3, 4, ..., and level_o takes it at the edge on which it has
-// differed on filt_len_i + 1 consecutive edges: edge 2 + filt_len_i + 1. A pulse of g clocks
-// at sync_q[1] is a pulse of sense_i that g rising edges sample.
-//
-// Output: one line a failure (time, case, signal, expected, got), at most MAX_SHOWN, then
-// "failures = N" and "checks = M", M the number of values compared. The bench stops with
-// $fatal, and prints neither, past CYCLE_LIMIT clocks or on a driver error.
-//
-// Run by tb/run.sh under Icarus (iverilog -g2012), the bench's simulator. It also builds as a
-// binary of Verilator 5 with timing (sh tb/run.sh OUTDIR verilator; no comment line may start
-// with that tool's name, which it reads as a pragma) and prints the same counts.
+// icefall_sense_rx_tb receiver bench
+
 `timescale 1ps / 1ps
+// No comment line may start with the second simulator's name, since that tool reads it as a
+// pragma.
 
 module icefall_sense_rx_tb;
 
@@ -30,7 +11,7 @@ module icefall_sense_rx_tb;
   localparam int PH_MAX        = 9000;    // ... to PH_MAX ps after a rising edge
   localparam int LOOK          = 9200;    // directed checks read the outputs here
   localparam int STROBE        = 9500;    // the model is compared here, every clock
-  localparam int MAX_SHOWN     = 25;      // failure lines printed (+max_shown=N to change)
+  localparam int MAX_SHOWN     = 25;      // failure lines, +max_shown=N to change
   localparam int RANDOM_CYCLES = 10000;
   localparam int CYCLE_LIMIT   = 100000;  // 33,727 clocks are run
 
@@ -46,8 +27,8 @@ module icefall_sense_rx_tb;
 
   always #(T / 2) clk = ~clk;   // rising edges at 5 ns, 15 ns, ...
 
-  // ---------------------------------------------------------------------------------------
-  // fixed-seed generator (xorshift32), one stream, drawn only by the driver in a fixed order
+  // fixed-seed generator
+  // One xorshift32 stream, drawn only by the driver and in a fixed order.
   int unsigned rs = 32'h1CEFA115;
   function automatic int unsigned rnd(int unsigned n);   // 0 .. n-1
     rs ^= rs << 13;
@@ -56,10 +37,9 @@ module icefall_sense_rx_tb;
     return rs % n;
   endfunction
 
-  // ---------------------------------------------------------------------------------------
   // checks
   int    nfail = 0, nchk = 0;
-  string ctx = "reset at start";   // the case, printed with each failure
+  string ctx = "reset at start";   // printed with each failure
 
   int shown = MAX_SHOWN;
   initial if (!$value$plusargs("max_shown=%d", shown)) shown = MAX_SHOWN;
@@ -73,15 +53,14 @@ module icefall_sense_rx_tb;
     end
   endfunction
 
-  // ---------------------------------------------------------------------------------------
-  // reference model, from the header: two flops, then level takes the synchronised level once
-  // it has differed on more than filt_len_i consecutive edges; events set by level's edges,
-  // kept until a clear, an edge winning over its clear; every state 0 while rst_n is low.
-  logic m_s1, m_s2;          // sense_i sampled one edge ago, two edges ago (the synchronised level)
+  // reference model
+  // It is written from the receiver's description, not from its code, and compared with the
+  // outputs 500 ps before every rising edge, after every input change of that clock.
+  logic m_s1, m_s2;          // sense_i one edge ago, two edges ago (the synchronised level)
   logic m_lvl, m_rise, m_fall;
-  int   m_run;               // consecutive edges so far on which m_s2 differed from m_lvl
+  int   m_run;               // consecutive edges on which m_s2 differed from m_lvl
 
-  int   n_up = 0, n_down = 0;   // level edges of the model, for the random part's summary
+  int   n_up = 0, n_down = 0;   // level edges, for the random part's summary
 
   always @(posedge clk or negedge rst_n) begin : model
     logic up, down;
@@ -92,7 +71,7 @@ module icefall_sense_rx_tb;
       down = 1'b0;
       if (m_s2 != m_lvl) begin
         m_run = m_run + 1;                 // this edge counted too
-        if (m_run > int'(filt)) begin      // more than filt_len_i edges: level follows
+        if (m_run > int'(filt)) begin      // more than filt_len_i edges, level follows
           m_lvl = m_s2;
           m_run = 0;
           up    = m_s2;
@@ -128,11 +107,12 @@ module icefall_sense_rx_tb;
     if (cycles > CYCLE_LIMIT) $fatal(1, "bench stopped: more than %0d clocks", CYCLE_LIMIT);
   end
 
-  // ---------------------------------------------------------------------------------------
-  // driver: one thread, which knows its phase within the clock
-  int ph_now = 0;   // ps since the last rising edge, as the driver has moved
+  // driver
+  // One thread, which knows its phase within the clock. Every input changes between PH_MIN and
+  // PH_MAX after a rising edge, never on an edge.
+  int ph_now = 0;   // ps since the last rising edge
 
-  task automatic edges(int n);   // to the n-th rising edge from here
+  task automatic edges(int n);   // to the n-th rising edge
     repeat (n) @(posedge clk);
     ph_now = 0;
   endtask
@@ -154,11 +134,11 @@ module icefall_sense_rx_tb;
     return rph_to(PH_MAX);
   endfunction
 
-  task automatic look();         // the late point of this clock, after every change
+  task automatic look();         // late in this clock, after every change
     at(LOOK);
   endtask
 
-  // a write-one-to-clear pulse sampled by exactly the next rising edge
+  // clear pulse, next edge
   task automatic clear_pulse(logic r, logic f);
     at(rph());
     clr_rise = r;
@@ -169,8 +149,7 @@ module icefall_sense_rx_tb;
     clr_fall = 1'b0;
   endtask
 
-  // sense_i at base long enough for level_o to follow, then both events cleared; returns just
-  // after a rising edge
+  // settle and clear
   task automatic settle(logic base, int f);
     edges(1);
     at(rph_to(4000));
@@ -187,8 +166,9 @@ module icefall_sense_rx_tb;
     edges(1);
   endtask
 
-  // rst_n low at a random phase, checked 200 ps later (no edge between), high again at a random
-  // phase after `hold` more edges (hold 0: within the same clock)
+  // asynchronous reset
+  // It is checked 200 ps after it asserts, with no edge between; hold 0 releases it in the
+  // same clock.
   task automatic reset_async(int hold);
     at(rph_to(PH_MAX - 1000));
     rst_n = 1'b0;
@@ -198,12 +178,13 @@ module icefall_sense_rx_tb;
     check("fall_o in reset", 1'b0, fall);
     check("irq_o in reset", 1'b0, irq);
     edges(hold);
-    at(rph_to(PH_MAX - 1000));                    // room left for a change of sense_i after it
+    at(rph_to(PH_MAX - 1000));                    // room for a change of sense_i after it
     rst_n = 1'b1;
   endtask
 
-  // ---------------------------------------------------------------------------------------
-  // every glitch length against every filter length, pulses up from 0 and gaps down from 1
+  // glitch sweep
+  // Every glitch of 0 to 16 clocks against every filter length, pulses up from 0 and gaps
+  // down from 1. A glitch of g clocks is one that g rising edges sample.
   task automatic t_glitch();
     logic b;
     for (int f = 0; f < 16; f++)
@@ -212,7 +193,7 @@ module icefall_sense_rx_tb;
           b = bi[0];
           ctx = $sformatf("glitch: filt %0d, %s of %0d clocks", f, b ? "gap" : "pulse", g);
           settle(b, f);
-          if (g == 0) begin        // up and back between two edges: no edge samples it
+          if (g == 0) begin        // up and back between two edges, no edge samples it
             at(rph_to(4500));
             sense = !b;
             at(rph());
@@ -232,7 +213,9 @@ module icefall_sense_rx_tb;
         end
   endtask
 
-  // level_o follows a clean step at edge 2 + filt_len_i + 1, and not one edge earlier
+  // latency
+  // A step between edges 0 and 1 reaches sync_q[1] at edge 2, so level_o follows it at edge
+  // 2 + filt_len_i + 1, and not one edge earlier.
   task automatic t_latency();
     logic v;
     for (int f = 0; f < 16; f++)
@@ -253,7 +236,7 @@ module icefall_sense_rx_tb;
   endtask
 
   // events across their clears
-  task automatic pass_pulse(int f);   // a pulse that passes: sets rise_o and fall_o
+  task automatic pass_pulse(int f);   // a pulse that passes, setting rise_o and fall_o
     at(rph());
     sense = !sense;
     edges(f + 2);
@@ -262,8 +245,9 @@ module icefall_sense_rx_tb;
     edges(f + 5);
   endtask
 
-  // the edge that sets the event of v (rise_o for 1) is sampled at edge E = f + 3 after the
-  // step; its clear is sampled at edge E + off. preset: the event is already set before.
+  // edge against clear
+  // The edge that sets the event of v (rise_o for 1) comes at edge E = f + 3 after the step,
+  // and its clear is sampled at edge E + off. preset sets the event beforehand.
   task automatic edge_vs_clear(logic v, logic preset, int off, int f);
     ctx = $sformatf("%s edge with its clear %s, event %s before", v ? "rise" : "fall",
                     off < 0 ? "one clock before" : off == 0 ? "in the same clock" : "one clock after",
@@ -278,7 +262,7 @@ module icefall_sense_rx_tb;
       edges(1);
     end
     at(rph());
-    sense = v;                                   // edge 1 samples it; the event at edge f + 3
+    sense = v;                                   // edge 1 samples it, the event at edge f + 3
     edges(f + 3 + off - 1);
     at(rph());
     if (v) clr_rise = 1'b1; else clr_fall = 1'b1;
@@ -349,7 +333,8 @@ module icefall_sense_rx_tb;
         for (int pi = 0; pi < 2; pi++)
           for (int off = -1; off <= 1; off++) edge_vs_clear(vi[0], pi[0], off, f2);
 
-    // an edge of one event in the clock of the other's clear: that clear takes effect
+    // edge against the other clear
+    // An edge of one event in the clock of the other's clear leaves that clear in effect.
     ctx = "rise edge in the clock of clr_fall, both set before";
     f = 1;
     settle(1'b0, f);
@@ -370,7 +355,7 @@ module icefall_sense_rx_tb;
     edges(1);
   endtask
 
-  // every mask against every state of the two events
+  // every mask, every state
   task automatic t_mask();
     logic r, fl, e;
     for (int ev = 0; ev < 4; ev++) begin
@@ -387,7 +372,7 @@ module icefall_sense_rx_tb;
         edges(1);
         at(rph()); sense = 1'b0; edges(4);
       end
-      for (int k = 0; k < 9; k++) begin          // 0 1 2 3 0 2 1 3 0: every mask, both ways
+      for (int k = 0; k < 9; k++) begin          // 0 1 2 3 0 2 1 3 0, every mask both ways
         int m;
         m = (k < 4) ? k : (k == 4 || k == 8) ? 0 : (k == 5) ? 2 : (k == 6) ? 1 : 3;
         at(rph_to(PH_MAX - 300));
@@ -405,7 +390,7 @@ module icefall_sense_rx_tb;
     end
   endtask
 
-  // reset asserted between edges in mid-glitch and mid-count, and the state after it
+  // reset in mid-glitch and mid-count
   task automatic t_reset();
     int f;
 
@@ -433,15 +418,16 @@ module icefall_sense_rx_tb;
     check("fall_o after reset", 1'b0, fall);
     edges(1);
 
-    // events set, irq_o high, a count of a falling step running: reset, released with the flag
-    // high, which is then reported as a rising edge after the full latency
+    // reset in a falling count
+    // It is released with the flag high, and every flop resets to 0, so the high flag is
+    // reported as a rising edge after the full latency.
     ctx = "reset in mid-count, released with the flag high";
     f = 10;
     settle(1'b0, f);
     at(rph());
     sense = 1'b1;
     edges(f + 4);
-    pass_pulse(f);                               // gap: fall_o and rise_o set, level_o 1
+    pass_pulse(f);                               // gap, fall_o and rise_o set, level_o 1
     look();
     check("irq_o before reset", 1'b1, irq);
     edges(1);
@@ -472,7 +458,7 @@ module icefall_sense_rx_tb;
     end
     edges(1);
 
-    // a 1 in the synchroniser's flops when reset comes: gone after reset
+    // reset with a 1 in the synchroniser
     for (int n = 1; n <= 2; n++) begin
       ctx = $sformatf("reset with a 1 in sync_q after %0d edges", n);
       settle(1'b0, 0);
@@ -495,7 +481,8 @@ module icefall_sense_rx_tb;
       edges(1);
     end
 
-    // a reset pulse shorter than a clock in mid-count: the count starts again
+    // short reset in mid-count
+    // A reset pulse within one clock restarts the count.
     ctx = "reset pulse within one clock in mid-count";
     f = 5;
     settle(1'b0, f);
@@ -511,10 +498,11 @@ module icefall_sense_rx_tb;
     edges(1);
   endtask
 
-  // filt_len_i changed while a count runs: it takes effect at once
+  // filt_len_i changed in mid-count
   task automatic filt_change(int f0, int n, int f1);
-    // step between edges 0 and 1; the count is n after edge 2 + n; the new setting comes in the
-    // clock after it; level_o follows at the first edge whose count is >= the setting
+    // The step comes between edges 0 and 1, so the count is n after edge 2 + n, and the new
+    // setting comes in the clock after it. level_o follows at the first edge whose count is at
+    // least the setting.
     int edge_flip;
     ctx = $sformatf("filt %0d changed to %0d with the count at %0d", f0, f1, n);
     settle(1'b0, f0);
@@ -533,17 +521,18 @@ module icefall_sense_rx_tb;
   endtask
 
   task automatic t_filt_change();
-    filt_change(12, 5, 3);    // shorter than the count: at the next edge
-    filt_change(12, 5, 5);    // equal to the count: at the next edge
-    filt_change(12, 5, 6);    // one more: one edge later
+    filt_change(12, 5, 3);    // shorter than the count, at the next edge
+    filt_change(12, 5, 5);    // equal to the count, at the next edge
+    filt_change(12, 5, 6);    // one more, one edge later
     filt_change(12, 5, 0);
-    filt_change(4, 2, 15);    // longer: the count goes on to 15
+    filt_change(4, 2, 15);    // longer, the count goes on to 15
     filt_change(15, 14, 1);
     filt_change(8, 0, 0);
   endtask
 
-  // random sense_i, clears, masks, filter lengths and rare resets, against the model; each
-  // signal driven by its own branch at its own phase in each clock
+  // random cycles
+  // Random sense_i, clears, masks, filter lengths and rare resets, against the model, each
+  // signal driven by its own branch at its own phase in each clock.
   task automatic t_random(int n);
     int   p_toggle, hold, up0, down0, resets;
     logic s_do, g_do, r_new, f_new, m_do, fl_do, rs_do, rs_up;
@@ -557,7 +546,7 @@ module icefall_sense_rx_tb;
     down0 = n_down;
     p_toggle = 4;
     for (int c = 0; c < n; c++) begin
-      if (c % 256 == 0) begin                   // a new regime: busy or quiet flag, short or long filter
+      if (c % 256 == 0) begin                   // new regime, busy or quiet flag, short or long filter
         p_toggle = (rnd(3) == 0) ? 2 : (rnd(2) == 0) ? 5 : 16;
         fl_do = 1'b1;
         fl_new = (rnd(4) != 0) ? 4'(rnd(4)) : 4'(rnd(16));
@@ -583,7 +572,7 @@ module icefall_sense_rx_tb;
       if (rst_n && rnd(500) == 0) begin
         rs_do = 1'b1;
         resets++;
-        hold = int'(rnd(4));                    // 0: released in the same clock
+        hold = int'(rnd(4));                    // 0 releases it in the same clock
       end else if (!rst_n) begin
         if (hold == 0) rs_up = 1'b1;
         else hold--;
@@ -616,7 +605,7 @@ module icefall_sense_rx_tb;
              n, n_up - up0, n_down - down0, resets);
   endtask
 
-  // ---------------------------------------------------------------------------------------
+  // run every part
   initial begin
     at(1000);
     rst_n = 1'b0;                                // asserted before the first edge

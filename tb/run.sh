@@ -1,16 +1,13 @@
 #!/bin/sh
-# Runs the receiver's bench: sh tb/run.sh [OUTDIR [icarus|verilator]], from the project's root.
-# OUTDIR (default build/rx_tb) takes every file the run writes. Icarus (iverilog -g2012, vvp) is
-# the bench's simulator; "verilator" builds the same bench with verilator --binary --timing.
-# Prints the bench's lines. Exits non-zero when a tool is missing or fails, or when the bench
-# printed no "failures =" line or no checks; a run with failures exits 0 and prints their count
-# for the reader (signoff's row) to judge.
+# Receiver bench runner
+
 set -u
 out=${1:-build/rx_tb}
 sim=${2:-icarus}
 top=icefall_sense_rx_tb
 srcs="tb/icefall_sense_rx_tb.sv rtl/icefall_sense_rx.sv"
 
+# check the simulator and sources
 case $sim in
     icarus) tools="iverilog vvp" ;;
     verilator) tools="verilator" ;;
@@ -26,29 +23,36 @@ mkdir -p "$out" || exit 1
 log=$out/$top.log
 rm -f "$log"
 
+# build and run the bench
+echo "rx: building with $sim in $out" >&2
 if [ "$sim" = icarus ]; then
     rm -f "$out/$top.vvp"
     iverilog -g2012 -Wall -Wno-timescale -s "$top" -o "$out/$top.vvp" $srcs >"$out/compile.log" 2>&1
     rc=$?
     cat "$out/compile.log"
     [ $rc -eq 0 ] || { echo "run.sh: iverilog failed (exit $rc)" >&2; exit 1; }
+    echo "rx: running" >&2
     vvp -n "$out/$top.vvp" >"$log" 2>&1
     rc=$?
 else
     rm -rf "$out/obj"
-    # ZERODLY: the bench's delays are computed; none is zero (the phases start at 500 ps)
+    # ZERODLY is waived, since the bench's delays are computed and none is zero
     verilator --binary --timing -j 2 -Wno-fatal -Wno-ZERODLY --top-module "$top" \
         -Mdir "$out/obj" $srcs >"$out/compile.log" 2>&1
     rc=$?
     [ $rc -eq 0 ] || { cat "$out/compile.log"; echo "run.sh: verilator failed (exit $rc)" >&2; exit 1; }
+    echo "rx: running" >&2
     "$out/obj/V$top" >"$log" 2>&1
     rc=$?
 fi
 cat "$log"
 [ $rc -eq 0 ] || { echo "run.sh: the simulation failed (exit $rc)" >&2; exit 1; }
 
+# check that the bench printed its counts
+# A run with failures still exits 0, since the reader of the counts judges them.
 grep -Eq '^failures = [0-9]+$' "$log" ||
     { echo "run.sh: the bench printed no failures line" >&2; exit 1; }
 grep -Eq '^checks = [1-9][0-9]*$' "$log" ||
     { echo "run.sh: the bench printed no checks" >&2; exit 1; }
+echo "rx: done, $(grep -E '^failures = ' "$log")" >&2
 exit 0
