@@ -1,11 +1,4 @@
-delay: VIN crossing its trip to OUT at VDDL/2, 50 mV overdrive, worse edge (rows delay, delay_stretch)
-* One deck: a first transient finds both trips by the same 100 V/s ramp as the trip bench
-* (VIN at OUT's VDDL/2 crossing; at 0.2 mV a step this is within a step of trip.py's value),
-* then a second transient steps the ideal source (100 ns edges) from 50 mV below the falling
-* trip to 50 mV above the rising trip and back. Each delay is measured from the VIN pin
-* crossing that trip to OUT crossing VDDL/2, with each measure started after its step (td).
-* A measure that does not run leaves its vector undefined, the next line errors, and the run
-* gives no value (design-review R3).
+delay: 50 mV overdrive, worse edge
 .include cells/icefall_sense.sp
 .param t0=200u
 .param tr=1.6m
@@ -15,16 +8,20 @@ delay: VIN crossing its trip to OUT at VDDL/2, 50 mV overdrive, worse edge (rows
 .param ts1=200u
 .param ts2=300u
 
+* ramp the supplies
 VH  vddh 0 PWL(0 0 10u {vdd})
 VL  vddl 0 PWL(0 0 10u {vddl})
 VLD vld  0 PWL(0 0 10u {vddl})
-* mode 0: the ramp; mode 1: the steps between vlo and vhi
+
+* ramp at 100 V/s as the trip bench (mode 0), or step between vlo and vhi (mode 1)
 VS  vs 0 PWL(0 {vthr-0.08} {t0} {vthr-0.08} {t0+tr} {vthr+0.08} {t0+2*tr} {vthr-0.08})
 VSS vss2 0 PWL(0 {vlo} {ts1} {vlo} {ts1+100n} {vhi} {ts2} {vhi} {ts2+100n} {vlo})
 BSEL vsel 0 V = {mode} > 0.5 ? v(vss2) : v(vs)
 VT  vt 0 {vthr}
 RS  vsel vin 100k
 RT  vt vth 100k
+
+* comparator and its load
 XDUT vin vth out vddh vddl 0 icefall_sense
 XLD  y out vld 0 sg13g2_inv_1
 
@@ -33,6 +30,8 @@ XLD  y out vld 0 sg13g2_inv_1
 set num_threads=1
 save v(vsel) v(vin) v(out) v(vddl)
 tran 1u 3.4m 0 2u
+
+* find both trips at OUT's VDDL/2 crossing, after power-up
 meas tran vdl find v(vddl) at=100u
 let vh = vdl/2
 meas tran trise find v(vsel) when v(out)=vh rise=1 td=150u
@@ -41,15 +40,20 @@ let vlo = tfall - 0.05
 let vhi = trise + 0.05
 echo "trip_rise_v = $&trise"
 echo "trip_fall_v = $&tfall"
-* vectors stay with the first plot: carry the values over as variables
+
+* carry the values over as variables, since vectors stay with the first plot
 set vhs = "$&vh"
 set trs = "$&trise"
 set tfs = "$&tfall"
+
+* step 50 mV past each trip
 alterparam mode = 1
 alterparam vlo = $&vlo
 alterparam vhi = $&vhi
 reset
 tran 10n 400u 0 20n
+
+* time VIN crossing its trip to OUT crossing VDDL/2, each after its step
 meas tran tin_r when v(vin)=$trs rise=1 td=190u
 meas tran tout_r when v(out)=$vhs rise=1 td=190u
 meas tran tin_f when v(vin)=$tfs fall=1 td=290u
@@ -58,6 +62,8 @@ let tpd_r = (tout_r - tin_r)*1e6
 let tpd_f = (tout_f - tin_f)*1e6
 echo "tpd_rise_us = $&tpd_r"
 echo "tpd_fall_us = $&tpd_f"
+
+* print the worse edge
 let tpd = tpd_r
 if tpd_f gt tpd_r
   let tpd = tpd_f

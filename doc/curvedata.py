@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Gather the figures of one `signoff sim` run into a small CSV of doc/data/ (make curves).
-
-    python3 doc/curvedata.py runs OUT BENCH CSV [--match REGEX] --runs N --need FIG,... --cmd "COMMAND"
-    python3 doc/curvedata.py copy VALUES CSV --source "WHICH RUN"
-
-`runs`: signoff's spec/values.csv holds only the figures that a row judges (none for a bench
-that no row names, total_ua alone for idd), so the curves are read from each run's own folder,
-OUT/spec/BENCH/*/: the conditions from header.spice (its first line names the run, `.temp` and
-`.param` lines give temperature, supplies and the --at parameters) and the figures from
-command.log (the `name = number` lines that signoff reads, printed by tools/runbench.py). One
-CSV line a run: where, corner, temp, each parameter, each figure. --match keeps the runs whose
-first header line (signoff's name of the run, such as `tt vthr=1.5`) matches REGEX. Fails
-(exit 1) when N runs are not kept, or when a kept run lacks a figure of --need.
-
-`copy`: a spec/values.csv of a whole sign-off run, copied line for line (signoff ends its
-lines with CR LF; the copy with LF) under a first line that says which run it is.
-
-Each CSV starts with one '#' line: the command that made it, the date (UTC) and
-`git rev-parse --short HEAD`, with a note when the tree had uncommitted changes other than
-doc/data/ and the plots.
-"""
+"""Curve data for the datasheet."""
 import argparse
 import csv
 import datetime
@@ -31,7 +11,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from runbench import FIG  # noqa: E402  (the figure line that signoff reads)
+from runbench import FIG  # noqa: E402
 
 PARAM = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 TEMP = re.compile(r"^\.temp\s+(\S+)\s*$", re.I)
@@ -43,12 +23,14 @@ def fail(msg):
 
 
 def provenance(cmd):
-    """The first line of a data file: command, date, commit (and whether the tree was clean)."""
+    """First line of a data file."""
     def git(*a):
         p = subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
         if p.returncode:
             fail(f"git {' '.join(a)} failed: {p.stderr.strip()}")
         return p.stdout.strip()
+
+    # name the commit, and whether anything but the data and plots had changed
     head = git("rev-parse", "--short", "HEAD")
     dirty = git("status", "--porcelain", "--", ".", ":(exclude)doc/data", ":(exclude)doc/plot_*.png")
     note = " (tree with uncommitted changes)" if dirty else ""
@@ -57,12 +39,14 @@ def provenance(cmd):
 
 
 def read_run(d):
-    """(where, conditions, figures) of one run folder."""
+    """Place, conditions and figures of one run folder."""
     head = d / "header.spice"
     log = d / "command.log"
     for p in (head, log):
         if not p.is_file():
             fail(f"{p} is missing")
+
+    # read the place and conditions from signoff's header
     lines = head.read_text().splitlines()
     if not lines or not lines[0].startswith("* "):
         fail(f"{head}: no first line naming the run")
@@ -75,6 +59,8 @@ def read_run(d):
             cond[m.group(1).lower()] = m.group(2)
     if "temp" not in cond:
         fail(f"{head}: no .temp line")
+
+    # read the figures from the command's log
     figs = {}
     for l in log.read_text(errors="replace").splitlines():
         if m := FIG.match(l):
@@ -83,6 +69,7 @@ def read_run(d):
 
 
 def runs(a):
+    # read every run folder of the bench, keeping those that match
     base = pathlib.Path(a.out) / "spec" / a.bench
     dirs = sorted(p for p in base.glob("*") if p.is_dir()) if base.is_dir() else []
     need = [f for f in a.need.split(",") if f]
@@ -97,6 +84,8 @@ def runs(a):
         rows.append((where, cond, figs))
     if len(rows) != a.runs:
         fail(f"{base}: {len(rows)} runs kept of {len(dirs)} folders, {a.runs} expected")
+
+    # write one line a run
     conds = sorted({k for _, c, _ in rows for k in c} - {"corner", "temp"})
     cols = ["where", "corner", "temp"] + conds + need
     buf = io.StringIO()
@@ -105,36 +94,42 @@ def runs(a):
     for where, cond, figs in rows:
         w.writerow([where] + [cond.get(k, "") for k in cols[1:3] + conds] + [figs[f] for f in need])
     pathlib.Path(a.csv).write_text(provenance(a.cmd) + buf.getvalue())
-    print(f"curvedata: {a.csv}: {len(rows)} runs of {a.bench} from {base}")
+    print(f"curvedata: {a.csv}: {len(rows)} runs of {a.bench} from {base}", file=sys.stderr)
 
 
 def copy(a):
     src = pathlib.Path(a.values)
     if not src.is_file():
         fail(f"{src} is missing")
+
+    # copy line for line, letting read_text turn signoff's CR LF into LF
     text = src.read_text()
     if not text.startswith("row,where,value,unit"):
         fail(f"{src}: not a spec/values.csv (its header is {text.splitlines()[:1]})")
     first = provenance(f"`make signoff-data` from {src}, the spec/values.csv of {a.source}")
     pathlib.Path(a.csv).write_text(first + text)
-    print(f"curvedata: {a.csv}: {len(text.splitlines()) - 1} figures from {src}")
+    print(f"curvedata: {a.csv}: {len(text.splitlines()) - 1} figures from {src}", file=sys.stderr)
 
 
 def main():
     ap = argparse.ArgumentParser()
     sub = ap.add_subparsers(dest="what", required=True)
-    r = sub.add_parser("runs")
-    r.add_argument("out")
+
+    # gather the runs of a signoff sim
+    r = sub.add_parser("runs", help="one CSV line a run of OUT/spec/BENCH/*/")
+    r.add_argument("out", help="the --out folder of the signoff sim")
     r.add_argument("bench")
     r.add_argument("csv")
-    r.add_argument("--match")
-    r.add_argument("--runs", type=int, required=True)
-    r.add_argument("--need", required=True)
-    r.add_argument("--cmd", required=True)
-    c = sub.add_parser("copy")
+    r.add_argument("--match", help="keep the runs whose signoff name (such as 'tt vthr=1.5') matches")
+    r.add_argument("--runs", type=int, required=True, help="runs that must be kept")
+    r.add_argument("--need", required=True, help="figures that every kept run must have, with commas")
+    r.add_argument("--cmd", required=True, help="the command, for the file's first line")
+
+    # copy a whole sign-off run's values
+    c = sub.add_parser("copy", help="a sign-off run's spec/values.csv under a line naming it")
     c.add_argument("values")
     c.add_argument("csv")
-    c.add_argument("--source", required=True)
+    c.add_argument("--source", required=True, help="which run it is, for the file's first line")
     a = ap.parse_args()
     runs(a) if a.what == "runs" else copy(a)
 

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's curves, doc/plot_*.png, from doc/data/*.csv alone (make plots).
-
-    python3 doc/plots.py [OUTDIR]   (with matplotlib: `make plots` uses build/plot-venv)
-
-OUTDIR defaults to doc/ (the committed PNGs); CI draws into a folder of the build instead.
-
-Each CSV starts with a '#' line naming the command, date and commit that made it (make curves,
-make signoff-data); for each PNG this prints that line, for the datasheet's captions. A missing
-file, first line, column or number fails (exit 1); nothing is drawn from a partial file.
-
-    plot_trip.png        trips minus VTH against VTH, tt         data/trip_vs_vth.csv
-    plot_hysteresis.png  hysteresis over corners, range, samples data/signoff_values.csv
-    plot_delay.png       delay against overdrive, VTH 1.75 V     data/delay_vs_od.csv
-    plot_idd.png         supply current against temperature      data/idd_vs_temp.csv
-"""
+"""The datasheet's curves."""
 import csv
 import pathlib
 import re
@@ -27,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 DOCS = pathlib.Path(__file__).resolve().parent
 DATA = DOCS / "data"
 OUTDIR = DOCS
-SIZE = (6.4, 4.2)  # inches at 100 dpi: 640 x 420 pixels
+SIZE = (6.4, 4.2)  # 640 x 420 pixels
 DPI = 100
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOUR = {"tt": "#1f6fb4", "ss_cold": "#2e9a4a", "ff_hot": "#c8442d"}
@@ -41,7 +27,7 @@ def fail(msg):
 
 
 def load(name, need):
-    """(first line, rows) of doc/data/NAME; each row a dict, the columns of need as floats."""
+    """First line and rows of a data file, the needed columns as numbers."""
     p = DATA / name
     if not p.is_file():
         fail(f"{p} is missing (make curves, make signoff-data)")
@@ -51,6 +37,8 @@ def load(name, need):
     rows = list(csv.DictReader(lines[1:]))
     if not rows:
         fail(f"{p}: no data")
+
+    # refuse a partial file
     for i, r in enumerate(rows, 3):
         for k in need:
             try:
@@ -70,12 +58,13 @@ def save(fig, name, sources):
 
 
 def corner_label(corner, r):
-    """'ss_cold: ss, 0 C, VDDH 3.0 V' from a row's conditions."""
+    """Legend text of a corner."""
     proc = corner.split("_")[0]
     return f"{corner} ({proc}, {r['temp']:g} °C, VDDH {r['vdd']:.1f} V)"
 
 
 def trip():
+    # read the tt sweep
     src, rows = load("trip_vs_vth.csv", ["vthr", "trip_rise_v", "trip_fall_v", "offset_mv", "temp", "vdd"])
     rows.sort(key=lambda r: r["vthr"])
     if {r["corner"] for r in rows} != {"tt"}:
@@ -84,12 +73,16 @@ def trip():
     up = [(r["trip_rise_v"] - r["vthr"]) * 1e3 for r in rows]
     dn = [(r["trip_fall_v"] - r["vthr"]) * 1e3 for r in rows]
     mid = [r["offset_mv"] for r in rows]
+
+    # draw both trips, the band between them and the offset
     fig, ax = plt.subplots(figsize=SIZE, layout="constrained")
     ax.fill_between(x, dn, up, color=COLOUR["tt"], alpha=0.12, lw=0,
                     label="hysteresis band (its width in mV above)")
     ax.plot(x, up, "^-", color=COLOUR["tt"], label="rising trip − VTH (OUT goes high)")
     ax.plot(x, dn, "v-", color="#6a3d9a", label="falling trip − VTH (OUT goes low)")
     ax.plot(x, mid, "o--", color="0.35", ms=4, label="offset: midpoint − VTH")
+
+    # label each threshold with its hysteresis
     for xi, u, d in zip(x, up, dn):
         ax.annotate(f"{u - d:.1f}", (xi, u), xytext=(0, 6), textcoords="offset points",
                     ha="center", fontsize=7, color="0.3")
@@ -116,6 +109,7 @@ def parse_where(w):
 
 
 def hysteresis():
+    # sort the three hysteresis rows by kind
     src, rows = load("signoff_values.csv", ["value"])
     nominal, ranged, samples = {}, [], []
     for r in rows:
@@ -136,6 +130,8 @@ def hysteresis():
             samples.append((corner, cond["vthr"], r["value"]))
     if not nominal or not ranged or not samples:
         fail("signoff_values.csv: hysteresis, hysteresis_range or hysteresis_mismatch is missing")
+
+    # draw the limits, then each corner shifted a little along VTH
     dx = {"tt": -0.07, "ss_cold": 0.0, "ff_hot": 0.07}
     fig, ax = plt.subplots(figsize=SIZE, layout="constrained")
     ax.axhspan(15, 45, color="0.5", alpha=0.06, lw=0)
@@ -149,13 +145,16 @@ def hysteresis():
         ax.plot([v + dx[c] for v, _ in s], [h for _, h in s], "_", color=COLOUR[c], ms=7, alpha=0.55)
         g = [(cond["vthr"], h) for cc, cond, h in ranged if cc == c]
         ax.plot([v + dx[c] + 0.03 for v, _ in g], [h for _, h in g], "D", mfc="none", color=COLOUR[c], ms=4)
-    # the marker key, in grey: one entry for each kind of point
+
+    # add a grey key entry for each kind of point
     n = {len([1 for cc, v, _ in samples if cc == c and v == vv]) for c, vv, _ in samples}
     if len(n) != 1:
         fail(f"signoff_values.csv: mismatch sample counts differ between places: {sorted(n)}")
     ax.plot([], [], "o-", color="0.4", ms=5, label="each corner as locked")
     ax.plot([], [], "_", color="0.4", ms=7, label=f"{n.pop()} mismatch samples each")
     ax.plot([], [], "D", mfc="none", color="0.4", ms=4, label="ss/ff process at VDDH 3.0/3.6 V, 0/70 °C")
+
+    # give the title the whole spread
     lo = min([*nominal.values(), *(h for *_, h in samples), *(h for *_, h in ranged)])
     hi = max([*nominal.values(), *(h for *_, h in samples), *(h for *_, h in ranged)])
     ax.set_xlabel("threshold VTH (V)")
@@ -170,6 +169,7 @@ def hysteresis():
 
 
 def delay():
+    # draw both edges of each corner
     src, rows = load("delay_vs_od.csv", ["od", "tpd_rise_us", "tpd_fall_us", "temp", "vdd", "vthr"])
     fig, ax = plt.subplots(figsize=SIZE, layout="constrained")
     seen = sorted({r["corner"] for r in rows}, key=lambda c: CORNERS.index(c) if c in CORNERS else 9)
@@ -180,9 +180,13 @@ def delay():
         ax.plot(od, [r["tpd_rise_us"] for r in rs], "^-", color=col,
                 label=f"{corner_label(c, rs[0])}, rising")
         ax.plot(od, [r["tpd_fall_us"] for r in rs], "v--", color=col, label=f"{c}, falling")
+
+    # check that one threshold was run
     vth = {r["vthr"] for r in rows}
     if len(vth) != 1:
         fail("delay_vs_od.csv: more than one threshold")
+
+    # label the axes
     ax.set_xlabel("overdrive beyond the trip point (mV)")
     ax.set_ylabel("delay, VIN pin to OUT at VDDL/2 (µs)")
     ax.set_xlim(0, 105)
@@ -196,6 +200,8 @@ def delay():
 def idd():
     need = ["temp", "vdd", "vddl", "vddh_ua_hi", "vddl_ua_hi", "vddh_ua_lo", "vddl_ua_lo"]
     src, rows = load("idd_vs_temp.csv", need)
+
+    # draw each rail on its own axes, both output states
     fig, (a1, a2) = plt.subplots(1, 2, figsize=SIZE, layout="constrained")
     seen = sorted({r["corner"] for r in rows}, key=lambda c: CORNERS.index(c) if c in CORNERS else 9)
     for c in seen:
@@ -215,6 +221,8 @@ def idd():
         a.set_xlabel("temperature (°C)")
         a.set_xticks(sorted({r["temp"] for r in rows}))
         a.set_ylim(0, None)
+
+    # add the titles and a key for the two states
     fig.suptitle("Supply current against temperature, VTH 1.75 V, VIN ±100 mV, extracted", fontsize=10,
                  x=0.01, ha="left")
     a1.plot([], [], "o-", color="0.4", label="OUT high (VIN 100 mV above)")
@@ -225,6 +233,8 @@ def idd():
 
 def main():
     global OUTDIR
+
+    # draw into doc/ or the folder given
     if len(sys.argv) > 2:
         fail("usage: plots.py [OUTDIR]")
     if len(sys.argv) == 2:

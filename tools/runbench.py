@@ -1,28 +1,5 @@
 #!/usr/bin/env python3
-"""Run one bench deck for signoff (a command bench), with the netlist that signoff gives.
-
-    python3 tools/runbench.py benches/BENCH.sp [--post "COMMAND"]
-
-signoff sets SIGNOFF_DIR, SIGNOFF_HEADER (the corner's models, temperature, seed and
-parameters) and SIGNOFF_NETLIST (the cells it simulates: schematic, or extracted layout).
-The deck stays a plain ngspice deck (tools/spicerun.py runs the same file by hand). Its
-`.include cells/icefall_sense.sp` is replaced by what SIGNOFF_NETLIST lacks: where signoff
-simulates the five blocks (schematic), the top wrapper of cells/icefall_sense.sp; where it
-simulates the drawn comparator, nothing, since the netlist holds `icefall_sense` itself. That
-netlist is flat, each inner net named as in the schematic with '_' for the hierarchy's '.'
-(xs.x becomes xs_x), so the deck's references to inner nets of a block, such as
-v(xdut1.xs.x), are written v(xdut1.xs_x) there.
-
-Why a runner: the kit's PSP models in ngspice 45 stop at random with "Timestep too small"
-(the step falls to 1e-18 s) at a switching event in one run in four to ten, whatever the
-tolerances (doc/failures.md). A run that stops so is run again, in the fixed order of
-ATTEMPTS below: a smaller maximum step, a tighter reltol, the trapezoidal method, then more
-shunt conductance (1 pS a node) and gmin; the attempt that finished is printed. Tolerances are
-never loosened. Any other ngspice error, a run that ends with no figure where no post command
-prints one, or every attempt stopping, fails (exit 1).
-
-Prints the deck's figures (`name = number` lines of its log) and then the post command's.
-"""
+"""Bench runner for signoff."""
 import argparse
 import os
 import pathlib
@@ -33,7 +10,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spicerun import ROOT, STDCELL, spiceinit  # noqa: E402
 
-# attempts: (max-step factor, extra .option line or None); tolerances are never loosened
+# Rerun a run that stops on 'timestep too small' with these, in order: (maximum-step factor,
+# extra .option line). The kit's PSP models stop so at random at a switching event, and no
+# tolerance is loosened to avoid it.
 ATTEMPTS = [
     (1.0, None), (0.9, None), (0.8, None),
     (1.0, "reltol=1e-4"), (0.7, "reltol=1e-4"),
@@ -46,13 +25,13 @@ STALL = re.compile(r"timestep too small", re.I)
 
 
 def top_wrapper():
-    """cells/icefall_sense.sp without its .include lines (the blocks come from the netlist)."""
+    """cells/icefall_sense.sp without its includes."""
     text = (ROOT / "cells" / "icefall_sense.sp").read_text().splitlines()
     return [l for l in text if not l.lower().lstrip().startswith(".include")]
 
 
 def scale_tran(line, f):
-    """`tran tstep tstop [tstart [tmax]] [uic]`: scale tmax by f."""
+    """A tran line with its maximum step times f."""
     tok = line.split()
     nums = [i for i, t in enumerate(tok[1:], 1) if t.lower() != "uic"]
     if len(nums) >= 4 and f != 1.0:
@@ -68,14 +47,13 @@ BLOCK_NET = re.compile(r"\b(xdut\d*)\.(x[a-z0-9]+)\.([a-z0-9_]+)", re.I)
 
 
 def top_body(text):
-    """The lines of `.subckt icefall_sense` in a netlist, or None where it has none."""
+    """Lines of .subckt icefall_sense, or None."""
     m = re.search(r"^\s*\.subckt\s+icefall_sense\b(.*?)^\s*\.ends", text, re.I | re.M | re.S)
     return m.group(1) if m else None
 
 
 def netlist_kind(text):
-    """'blocks' (the five leaf blocks, no top), 'hier' (icefall_sense made of block instances)
-    or 'flat' (icefall_sense extracted from the layout, devices only)."""
+    """blocks (no top), hier (top of block instances) or flat (extracted)."""
     body = top_body(text)
     if body is None:
         return "blocks"
@@ -83,8 +61,7 @@ def netlist_kind(text):
 
 
 def flat_nets(text):
-    """Lower-case node names of the extracted icefall_sense (its ports and every device or
-    capacitor terminal), to check the deck's inner-net references against."""
+    """Node names of the extracted top, in lower case."""
     nets = set()
     for line in top_body(text).splitlines():
         nets.update(t.lower() for t in line.split() if "=" not in t)
@@ -95,17 +72,22 @@ def deck_text(deck, header, netlist, f, extra):
     lines = deck.read_text().splitlines()
     ntext = pathlib.Path(netlist).read_text()
     kind = netlist_kind(ntext)
+
+    # fail on an inner net that the extraction lacks, since a .ic or probe on it would do nothing
     if kind == "flat":
-        # an inner net that the extraction does not hold would leave a .ic or a probe without
-        # effect or figure: fail instead
         nets = flat_nets(ntext)
         missing = sorted({f"{b}_{c}".lower() for _, b, c in BLOCK_NET.findall("\n".join(lines))}
                          - nets)
         if missing:
             raise SystemExit(f"runbench: the extracted netlist has no net {', '.join(missing)}")
+
+    # include signoff's header and netlist, and the kit's load cell where the netlist lacks it
     out = [lines[0], f".include {header}", f".include {netlist}"]
     if "sg13g2_inv_1" not in ntext:
         out.append(f".include {STDCELL}")
+
+    # replace the deck's include by the top wrapper where signoff gives only the blocks, and
+    # write an inner net xs.x as xs_x where the extraction is flat, since it names them so
     body = []
     for l in lines[1:]:
         low = l.lower().strip()
@@ -118,8 +100,7 @@ def deck_text(deck, header, netlist, f, extra):
 
 
 def attempt_lines(body, f, extra):
-    """A deck's lines as one attempt of ATTEMPTS runs them: the control section's `tran` with
-    its maximum step scaled by f, and the attempt's extra .option line after each .option."""
+    """A deck's lines as one attempt runs them."""
     out, ctl = [], False
     for l in body:
         low = l.lower().strip()
@@ -127,6 +108,8 @@ def attempt_lines(body, f, extra):
             ctl = True
         elif low.startswith(".endc"):
             ctl = False
+
+        # scale the control section's tran, add the extra option after each .option
         out.append(scale_tran(l, f) if ctl and low.startswith("tran ") else l)
         if extra and low.startswith(".option"):
             out.append(f".option {extra}")
@@ -138,17 +121,17 @@ class RunFailed(Exception):
 
 
 def simulate(d, text_for, deck="run.sp"):
-    """Write the deck text_for(f, extra) into folder d and run it through ATTEMPTS until one
-    finishes. Returns (attempt number, description, log); raises RunFailed on any other
-    ngspice error or when every attempt stops."""
+    """Run text_for(f, extra) in folder d until an attempt finishes: (attempt, change, log)."""
     for k, (f, extra) in enumerate(ATTEMPTS, 1):
         how = f"max step x{f}" + (f", .option {extra}" if extra else "")
         (d / deck).write_text(text_for(f, extra))
         p = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True)
         log = p.stdout + p.stderr
         (d / f"ngspice_{k}.log").write_text(log)
+
+        # go on to the next attempt on a stall, fail on any other error
         if STALL.search(log):
-            print(f"* runbench: attempt {k} stopped on 'timestep too small' ({how})")
+            print(f"* runbench: attempt {k} stopped on 'timestep too small' ({how})", file=sys.stderr)
             continue
         bad = [l for l in log.splitlines() if ERR.search(l) and not FIG.match(l)]
         if p.returncode or bad:
@@ -159,15 +142,19 @@ def simulate(d, text_for, deck="run.sp"):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("deck")
-    ap.add_argument("--post")
+    ap.add_argument("deck", help="a plain ngspice deck, such as benches/idd.sp")
+    ap.add_argument("--post", help="a command run after the deck, whose figures follow the deck's")
     a = ap.parse_args()
+
+    # take the corner and the comparator that signoff gives
     try:
         d = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as e:
         print(f"runbench: {e.args[0]} is not set (run through signoff)", file=sys.stderr)
         return 2
+
+    # run the deck through the attempts
     deck = ROOT / a.deck
     (d / ".spiceinit").write_text(spiceinit())
     try:
@@ -175,6 +162,8 @@ def main():
     except RunFailed as e:
         print(f"runbench: {e}", file=sys.stderr)
         return 1
+
+    # print the attempt and the deck's figures
     figs = [l for l in log.splitlines() if FIG.match(l)]
     if not figs and not a.post:
         print("runbench: the deck printed no figure", file=sys.stderr)
@@ -183,6 +172,8 @@ def main():
     if figs:
         print("\n".join(figs))
     sys.stdout.flush()
+
+    # run the post command, whose exit status is the bench's
     if a.post:
         q = subprocess.run(a.post, shell=True, cwd=ROOT)
         return q.returncode
