@@ -1,57 +1,64 @@
 # Design failures
 
-Each failure met while building icefall-sense, with its cause and its fix. Block-bench
-failures were seen on the decks in benches/blocks/ through tools/spicerun.py; top-level ones on
-the benches in benches/ through `signoff sim` and `signoff run`. The figures in these notes come
-from those runs, made on 2026-12-23 on the design as it then stood, before each fix; their logs
-were not kept. The figures of the design as committed are in README.md and doc/review.md.
+These notes keep each design failure met while building icefall-sense, with its cause and its
+fix. Other documents cite them by item number. You find the design as it stands, with its
+figures, in the [datasheet](datasheet.md) and the [README](../README.md).
+
+Block-bench failures were seen on the decks in benches/blocks/ through tools/spicerun.py.
+Top-level ones were seen on the benches in benches/ through `signoff sim` and `signoff run`.
+Unless a section says otherwise, the figures come from runs made on 2026-12-23 on the design as
+it then stood, before each fix. Their logs were not kept.
 
 ## Bias (icefall_bias)
 1. **Start-up switched itself off at pA levels.** The first injector ran from PB into NB with
-   its gate on VR; its own current raised NB and shut it off while the loop was still at pA:
-   283 us to recover at tt, milliseconds at ss_cold. Fix: a sense node S that only the copy of
-   the loop current (MC, a unit sink on NB) can pull down, driving a separate injector MJ.
+   its gate on VR. Its own current raised NB and shut it off while the loop was still at pA, so
+   recovery took 283 us at tt and milliseconds at ss_cold. Fix: a sense node S that only the
+   copy of the loop current (MC, a unit sink on NB) can pull down, driving a separate injector
+   MJ.
 2. **Injector overstressed the mirror.** MJ at 8u/2u pulled PB to 0.12 V with the loop held at
-   zero: 3.48 V gate to body on M3/M4. Fix: MJ 0.5u/5u, PB stays above VDDH - 1.6 V.
-3. **Cascode gate-drain.** MP's gate to drain reached 3.40-3.47 V because the NMOS cascode MK
-   pulled its drain to S near 0. Fix: a PMOS cascode MPC with its gate on the stack node S3.
+   zero, which put 3.48 V gate to body on M3 and M4. Fix: MJ 0.5u/5u, so PB stays above
+   VDDH − 1.6 V.
+3. **Cascode gate-drain.** MP's gate to drain reached 3.40 to 3.47 V because the NMOS cascode
+   MK pulled its drain to S near 0. Fix: a PMOS cascode MPC with its gate on the stack node S3.
 4. **Stack node kicked.** MK's gate on S2 was kicked to 3.26 V by the forced-zero edge (ratio
-   0.987). Fix: clamp S with two diodes MK1/MK2 and drop MK.
+   0.987). Fix: clamp S with two diodes MK1 and MK2, and drop MK.
 5. **Slow re-arm at ss_cold.** An abrupt NB drop pulled VR down 90 mV through MU's overlap
-   capacitance; with pA in the stack it took about 100 us to re-arm. Fix: MD 60 um long and MU
-   10 um wide: 18 us.
-6. **Reference 12-16 % above UT ln(K)/R.** DIBL between M2 (drain near VDDH - 0.8 V) and M1
-   (drain at NB) adds 8-10 % to V(NS). Not removed (a cascode on M2 costs current); R is drawn
-   8 % long so that I0 lands on 50 nA. Open, see doc/review.md R10.
+   capacitance. With pA in the stack it took about 100 us to re-arm. Fix: MD 60 um long and MU
+   10 um wide, which re-arms in 18 us.
+6. **Reference 12 to 16 % above UT ln(K)/R.** DIBL between M2 (drain near VDDH − 0.8 V) and M1
+   (drain at NB) adds 8 to 10 % to V(NS). Not removed, because a cascode on M2 costs current.
+   R is drawn 8 % long so that I0 lands on 50 nA. Open, see R10 of the review table
+   ([design_review.rst](design_review.rst)).
 
 ## Pair and gain (icefall_pair, icefall_gain)
 7. **VIN at 0 V overstressed the input device (second review, case 2).** The cross-coupled load
-   pulls the off-side drain to the loads' source; with the loads on VDDH and VIN at 0 V the VIN
+   pulls the off-side drain to the loads' source. With the loads on VDDH and VIN at 0 V, the VIN
    device had 3.6 V gate to drain. Fix: the loads' common source LT hangs from VDDH through an
-   rhigh header carrying the tail and the gain current; the off side now stays 0.43 V or more
-   below VDDH (port LT added to pair and gain).
-8. **Gain mirror spread.** 1u/1u hv NMOS mirror units gave about 23 % current mismatch; one of
-   ten samples had a 12.5 nA off current against a 10 nA target. Fix: 2u/2u units and a 2u/4u
-   standing-current PMOS: 4.4-7.5 nA over ten samples.
+   rhigh header that carries the tail and the gain current. The off side now stays 0.43 V or
+   more below VDDH (port LT added to pair and gain).
+8. **Gain mirror spread.** 1u/1u hv NMOS mirror units gave about 23 % current mismatch, and one
+   of ten samples had a 12.5 nA off current against a 10 nA target. Fix: 2u/2u units and a
+   2u/4u standing-current PMOS, which give 4.4 to 7.5 nA over ten samples.
 9. **Timestep too small on NB at the trip** (ff_hot 1.0 V, tt 2.5 V), block bench. Fix:
-   `.option rshunt=1e13` (0.36 pA at 3.6 V a node).
+   `.option rshunt=1e13` (0.36 pA a node at 3.6 V).
 
 ## Shift and out (icefall_shift, icefall_out)
 10. **VDDL current over budget.** One unit sink (50 nA) as I_pu's bias plus I_pu gave 80 nA
-    against < 40 nA. Fix: eight unit sinks in series (I0/8) and a 1:5 lv PMOS mirror: 37.4 nA.
-11. **I_pu swung +-35 % on every edge.** The mirrors' Cgd coupled X into the high-impedance PB;
-    t_shift on the falling edge was 0.86 us at ss_cold. Fix: long 0.5u/8u units and an hv MOS
-    capacitor of about 0.4 pF on PB; the error is now about 10 %.
+    against a budget under 40 nA. Fix: eight unit sinks in series (I0/8) and a 1:5 lv PMOS
+    mirror, 37.4 nA.
+11. **I_pu swung ±35 % on every edge.** The mirrors' Cgd coupled X into the high-impedance PB,
+    and t_shift on the falling edge was 0.86 us at ss_cold. Fix: long 0.5u/8u units and an hv
+    MOS capacitor of about 0.4 pF on PB. The error is now about 10 %.
 12. **Power-up took 30 us at ss_cold.** With the PB capacitor tied to VDDL, PB started at VDDL
     and only I_b pulled it down. Fix: the capacitor to VSS.
 13. **Keeper current twice its ratio on falling edges.** With the switch under the limiter, its
-    channel charge discharged into X. Fix: switch on top at VDDL, limiter drain on X.
+    channel charge discharged into X. Fix: the switch on top at VDDL, the limiter's drain on X.
 14. **Any unlimited keeper sticks the latch (second review, case 1).** Even a 0.15u/10u keeper
     switched straight from VDDL held X high against a 42 nA sink at ss_cold, at VDDL 1.08 and
     1.32 V. Fix: the keeper in series with a one-unit lv PMOS mirrored from the I_pu diode.
 15. **lv leakage ran opposite to the first guess.** The lv NMOS leaks least at its shortest
-    length (0.30 nA at 0.13 um against 3.4 nA at 1 um, ff_hot); the lv PMOS least when long.
-    Fix: short NMOS and long PMOS in both inverters.
+    length (0.30 nA at 0.13 um against 3.4 nA at 1 um, ff_hot), and the lv PMOS least when
+    long. Fix: short NMOS and long PMOS in both inverters.
 16. **A thin-oxide gate capacitor on PB leaked** 2 nA (tt) to 11 nA (ff_hot). Fix: an hv NMOS
     capacitor, with no gate tunnelling.
 
@@ -59,148 +66,162 @@ were not kept. The figures of the design as committed are in README.md and doc/r
 17. **Corner parameters overridden by deck defaults.** A `.param vthr/i0/vddl` default in a
     block deck came after the runner's header and replaced the corner's value. Fix: decks hold
     no defaults for corner parameters.
-18. **`lt` and `<` in .control.** A net named LT reads as the operator `lt`, and `<`/`>` as
-    redirections. Fix: bench vectors renamed; comparisons written with `lt`/`gt`.
+18. **`lt` and `<` in .control.** A net named LT reads as the operator `lt`, and `<` and `>`
+    read as redirections. Fix: bench vectors renamed, and comparisons written with `lt` and
+    `gt`.
 19. **Delay trips taken at power-up.** The delay deck's first `meas ... when v(out)=vh rise=1`
     found OUT rising during power-up (both trips read 0.92 V at vthr 1.0). Fix: td=150u.
 20. **Timestep too small at top level, at random.** The step falls to 1e-18 s at a switching
-    event (the latch at a trip, a VIN step, the power-up) and the run aborts; the node named is
-    most often a pair gate (vin, vth), else NB, NS, LT, XO, OUT or VG. Counted over 16
-    mismatch seeds of the trip deck at tt, vthr 1.0 V, every setting tried still failed some:
-    reltol 1e-3 / 5e-4 / 1e-4 with rshunt 1e13: 1 / 5 / 4 of 16; trap 4; maxord=1 4; newtrunc
-    5; abstol 1e-13, 1e-11, 1e-10, 1e-9: 4, 6, 2, 2; chgtol 1e-12 5; vntol 1e-4 4; itl4=100 no
-    better; the kit maintainers' relaxed set (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt
-    1e11) 2 of 24; rshunt 1e11 with gmin 1e-11 7 of 48; Sparse or KLU alike. Taking out the
-    gate resistance of the hv models, their gate-current and impact-ionisation switches, the
-    100 kOhm source resistors, the dummy or the whole start-up in scratch copies moved the
-    failures but did not end them. Cause not found: the failure depends on the exact step
-    sequence, as a Newton stall of the kit's PSP models would. Fix (a work-round in the bench
-    runner, not in the design): tools/runbench.py reruns an aborted run with a smaller maximum
-    step, then a tighter reltol, trap, and last 1 pS of shunt and gmin 1e-11, in a fixed order,
-    and prints the attempt; in the sign-off run of cd7e58f 169 of 206 runs finished at the first
-    attempt and all by the seventh. Settings kept: gear, reltol 5e-4, rshunt 1e13 (0.36 pA a
-    node at 3.6 V, below the start-up's 4 pA leakage-class current at ss_cold).
-21. **The cause of item 20, three recorded attempts (design-review L2).** Each attempt ran the
-    trip deck at tt, vthr 1.0 V, on the schematic, for mismatch seeds 1 to 48, through
-    tools/spicerun.py with the committed settings (gear, reltol 5e-4, rshunt 1e13), in scratch
-    copies of the deck, the cells or the kit's model cards under build/ (none committed); the
-    count is the runs that stopped on 'timestep too small'. Baseline: 10 of 48 (a batch of
-    seeds 1 to 16: 5 of 16).
-    - Attempt 1, the shunt: rshunt taken out: 9 of 48. Not the cause.
-    - Attempt 2, the resistor model (ngspice named the bias resistor's top node): both rhigh
-      instances replaced by ideal resistors of their typical values (1.23 and 3.0 MOhm): 12 of
-      48. Not the cause.
-    - Attempt 3, the MOS gate current (ngspice named the pair's gate node): the PSP gate-current
-      switch swigate set to 0 in copies of the model cards: in every card 1 of 48; in the hv
-      cards only 10 of 48; in the lv cards only 1 of 48. Switched off in one lv group at a time
-      (copies of the lv subcircuits with their own cards): the shift mirror 4 of 48, the
-      half-latch 6 of 48, the output inverter 8 of 48; the kit load inverter removed from the
-      deck, 11 of 48 (diagnostic runs, not attempts).
+    event (the latch at a trip, a VIN step, the power-up) and the run aborts. The node named is
+    most often a pair gate (vin, vth), else NB, NS, LT, XO, OUT or VG. Every setting tried
+    still failed some of 16 mismatch seeds of the trip deck at tt, vthr 1.0 V. The counts of
+    failed runs were these:
+    - reltol 1e-3, 5e-4 and 1e-4 with rshunt 1e13: 1, 5 and 4 of 16
+    - trap 4, maxord=1 4, newtrunc 5
+    - abstol 1e-13, 1e-11, 1e-10 and 1e-9: 4, 6, 2 and 2
+    - chgtol 1e-12 5, vntol 1e-4 4, and itl4=100 no better
+    - the kit maintainers' relaxed set (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11):
+      2 of 24
+    - rshunt 1e11 with gmin 1e-11: 7 of 48
+    - Sparse or KLU alike
+
+    Taking out the gate resistance of the hv models, their gate-current and impact-ionisation
+    switches, the 100 kOhm source resistors, the dummy or the whole start-up in scratch copies
+    moved the failures but did not end them. The cause was not found. The failure depends on the
+    exact step sequence, as a Newton stall of the kit's PSP models would. Fix, a work-round in
+    the bench runner and not in the design: tools/runbench.py reruns an aborted run with a
+    smaller maximum step, then a tighter reltol, trap, and last 1 pS of shunt and gmin 1e-11, in
+    a fixed order, and prints the attempt. In the sign-off run of cd7e58f, 169 of 206 runs
+    finished at the first attempt and all by the seventh. Settings kept: gear, reltol 5e-4 and
+    rshunt 1e13 (0.36 pA a node at 3.6 V, below the start-up's 4 pA leakage-class current at
+    ss_cold).
+21. **The cause of item 20, three recorded attempts (review L2).** Each attempt ran the trip
+    deck at tt, vthr 1.0 V, on the schematic, for mismatch seeds 1 to 48, through
+    tools/spicerun.py with the committed settings (gear, reltol 5e-4, rshunt 1e13). The changes
+    were made in scratch copies of the deck, the cells or the kit's model cards under build/,
+    and none was committed. The count is the runs that stopped on 'timestep too small'.
+    Baseline: 10 of 48 (a batch of seeds 1 to 16 gave 5 of 16).
+    - Attempt 1, the shunt. rshunt taken out gave 9 of 48. Not the cause.
+    - Attempt 2, the resistor model (ngspice named the bias resistor's top node). Both rhigh
+      instances replaced by ideal resistors of their typical values (1.23 and 3.0 MOhm) gave
+      12 of 48. Not the cause.
+    - Attempt 3, the MOS gate current (ngspice named the pair's gate node). The PSP
+      gate-current switch swigate set to 0 in copies of the model cards gave 1 of 48 in every
+      card, 10 of 48 in the hv cards only, and 1 of 48 in the lv cards only. Switched off in one
+      lv group at a time (copies of the lv subcircuits with their own cards), it gave 4 of 48
+      for the shift mirror, 6 of 48 for the half-latch and 8 of 48 for the output inverter. With
+      the kit load inverter removed from the deck it gave 11 of 48. These were diagnostic runs,
+      not attempts.
+
     Finding: the stops follow the thin-oxide (lv) devices' gate-tunnelling current in the kit's
     PSP model, spread over every lv group of the design, although ngspice names hv nodes (vin,
     NB, NS, LT) as the trouble. The step falls to 2.5e-18 s from an accepted point, so Newton
-    fails however small the step; that suggests the derivatives of that model term rather than
-    the time step, but it was not shown. Not removed: the gate
-    current is physics that the supply-current and leakage rows must keep, and the model cards
-    are the kit's. The runner's retries stay, no tolerance was loosened and no bench changed.
-    In the sign-off run on the extracted layout (commit 532525b, see README.md) 192 of 224
-    runs finished at the first attempt, 22 at the second, 5 at the third and 5 at the fourth
-    (the two planted faults' runs not counted).
+    fails however small the step. That suggests the derivatives of that model term rather than
+    the time step, but it was not shown. Not removed, because the gate current is physics that
+    the supply-current and leakage rows must keep, and the model cards are the kit's. The
+    runner's retries stay, no tolerance was loosened and no bench changed. In the sign-off run
+    on the extracted layout at commit 532525b, 192 of 224 runs finished at the first attempt, 22
+    at the second, 5 at the third and 5 at the fourth (the two planted faults' runs not
+    counted).
 
 ## Layout (layout/*.py)
 Seen through `signoff run` of the layout configuration (drc, lvs, pex) on each region and on the
-whole, and in the extracted sign-off runs; 2026-12-23.
+whole, and in the extracted sign-off runs, on 2026-12-23.
 
-22. **ThickGateOx pieces too close (TGO.e, 0.86 um).** Each hv PCell draws its own TGO; two
+22. **ThickGateOx pieces too close (TGO.e, 0.86 um).** Each hv PCell draws its own TGO, and two
     unit sinks side by side left a gap under 0.86 um. Fix: one TGO shape over each hv group,
     kept about 0.5 um inside its guard ring (kit.tgo).
-23. **Guard-ring corners: contacts 0.16 um apart (Cnt.b) and Metal1 notches (M1.b).** ntap1
+23. **Guard-ring corners with contacts 0.16 um apart (Cnt.b) and Metal1 notches (M1.b).** ntap1
     bars abutting at a corner put the end contacts of one bar 0.16 um from the contacts of the
-    other. Fix: the top and bottom ntap1 bars stop 0.25 um short of the side bars (their NWell and
-    nBuLay still merge; Activ 0.25 um apart, over Act.b's 0.21), and one Metal1 band as wide as
-    the PCells' own ties the four bars (kit.ring).
+    other. Fix: the top and bottom ntap1 bars stop 0.25 um short of the side bars, and one
+    Metal1 band as wide as the PCells' own ties the four bars (kit.ring). Their NWell and
+    nBuLay still merge, and Activ is 0.25 um apart, over Act.b's 0.21.
 24. **Lone via pads under the minimum area.** A Metal2 pad that a Metal1-to-Metal3 stack passes
-    through, 0.29 um square, has 0.084 um2 against Mn.d's 0.144 (15 places in the bias region);
-    a Metal1 pad on a 0.3 um lv strip had 0.087 against M1.d's 0.09. Fix: pads that a stack
-    passes through are stretched to 0.5 x 0.29 um, Metal1 pads are 0.31 um (kit.via).
-25. **pSD of stacked PMOS rows 0.1-0.2 um apart (pSD.b, 0.31 um).** The PCells' own pSD ends
+    through, 0.29 um square, has 0.084 um² against Mn.d's 0.144 (15 places in the bias region).
+    A Metal1 pad on a 0.3 um lv strip had 0.087 against M1.d's 0.09. Fix: pads that a stack
+    passes through are stretched to 0.5 x 0.29 um, and Metal1 pads are 0.31 um (kit.via).
+25. **pSD of stacked PMOS rows 0.1 to 0.2 um apart (pSD.b, 0.31 um).** The PCells' own pSD ends
     short of the neighbouring row's. Fix: one pSD box over each PMOS row group (pair, shift).
-26. **Latch nodes loaded by their own wiring: delay 1.55 to 2.20 us.** The first extracted
+26. **Latch nodes loaded by their own wiring, delay 1.55 to 2.20 us.** The first extracted
     sign-off run (commit ee55d6f) gave the delay row 2.20 us at ss_cold, vthr 1.0 V, against
-    1.55 us on the schematic; the stretch row (2 us) was missed. Runs of that deck with the
+    1.55 us on the schematic, and the stretch row (2 us) was missed. Runs of that deck with the
     extracted capacitors of one net at a time taken out (scratch copies) put 0.52 us on DA and
-    DB, about 0.2 us each on N1, VG and X. DA and DB carried 20.4 and 19.3 fF of wiring, 8.5 fF
-    of it between them: their tracks ran side by side and each crossed the load row to the far
-    side's gates. Fix: the load row ordered so that every DA-gated load sits on one side of the
-    axis and every DB-gated load on the other, each gate contacted through a short poly neck,
-    one Metal3 riser per side for each latch node, DA's mirroring DB's: 10.9 fF each, 1.6 fF
-    between them; 6.3 and 0.7 fF of that are the devices' own poly, measured on a copy of the
-    region with no wires. The delay at ss_cold came back to 1.83 us (`signoff sim ... delay
-    --corner ss_cold`, commit 532525b).
+    DB, and about 0.2 us each on N1, VG and X. DA and DB carried 20.4 and 19.3 fF of wiring,
+    8.5 fF of it between them, because their tracks ran side by side and each crossed the load
+    row to the far side's gates. Fix: the load row is ordered so that every DA-gated load sits
+    on one side of the axis and every DB-gated load on the other. Each gate is contacted through
+    a short poly neck, and each latch node has one Metal3 riser per side, DA's mirroring DB's.
+    DA and DB now carry 10.9 fF each and 1.6 fF between them, of which 6.3 and 0.7 fF are the
+    devices' own poly, measured on a copy of the region with no wires. The delay at ss_cold came
+    back to 1.83 us (`signoff sim ... delay --corner ss_cold`, commit 532525b).
 27. **Resistor bodies on floating nets.** Magic extracts the capacitance of each rhigh body
     (70 fF for the header, 29 fF for the bias resistor, mostly to VSS) onto a net of its own,
-    which signoff ties to ground through 1e15 ohm; the body's capacitance therefore reaches
-    neither terminal. Kept: the kit's rhigh model carries its own distributed capacitance, and
-    the nets couple to signal nodes by under 0.1 fF each.
-28. **Offset spread larger on the extracted netlist: sigma 1.71 to 2.96 mV.** Not a layout
-    effect, as far as it was followed: the same trip deck at tt, vthr 1.0 V, seeds 1 to 20 (16
-    or 17 finished at the first attempt; scratch runs in build/) gave, with mismatch on every
-    device, sigma 1.80 mV on the schematic and 3.04 mV extracted, and with mismatch only on the
-    pair and its ten loads (mm_ok=0 on every other device) 3.12 mV on the schematic and 2.72 mV
-    extracted. The plan's design sigma for the pair and loads is about 2.9 mV. Mismatch on more
-    devices cannot lower an independent spread, so the schematic's full-mismatch figure of the
-    first landing (1.70 mV) was low for a cause that was not found; the extracted figure is the
-    one kept. The row (mean + 3 sigma within 18 mV) holds either way.
-29. **Fault build failed in CI: a PCell module deleted under another build.** In the CI run of
-    commit 1f82118 the keeper fault's `make layout` stopped with FileNotFoundError on
-    /tmp/via_stack_code_pre.py: the kit's PCell library writes each preprocessed PCell module to
+    which signoff ties to ground through 1e15 ohm. The body's capacitance therefore reaches
+    neither terminal. Kept, because the kit's rhigh model carries its own distributed
+    capacitance, and the nets couple to signal nodes by under 0.1 fF each.
+28. **Offset spread larger on the extracted netlist, sigma 1.71 to 2.96 mV.** Not a layout
+    effect, as far as it was followed. The same trip deck at tt, vthr 1.0 V, seeds 1 to 20 (16
+    or 17 finished at the first attempt, scratch runs in build/) gave these sigmas:
+    - mismatch on every device: 1.80 mV on the schematic and 3.04 mV extracted
+    - mismatch only on the pair and its ten loads (mm_ok=0 on every other device): 3.12 mV on
+      the schematic and 2.72 mV extracted
+
+    The plan's design sigma for the pair and loads is about 2.9 mV. Mismatch on more devices
+    cannot lower an independent spread, so the schematic's full-mismatch figure of the first
+    landing (1.70 mV) was low for a cause that was not found. The extracted figure is the one
+    kept. The row (mean + 3 sigma within 18 mV) holds either way.
+29. **Fault build failed in CI because a PCell module was deleted under another build.** In the
+    CI run of commit 1f82118 the keeper fault's `make layout` stopped with FileNotFoundError on
+    /tmp/via_stack_code_pre.py. The kit's PCell library writes each preprocessed PCell module to
     a fixed name in the temporary folder and deletes it once loaded, and signoff built both
     faults' layouts at once. Fix: layout/kit.py gives each run a temporary folder of its own
-    while the library loads; four `make layout` runs started together all finished, with the
+    while the library loads. Four `make layout` runs started together all finished, with the
     same GDS as before.
 
-## Model, receiver logic and datasheet (issue of the model, logic and datasheet)
+## Model, receiver logic and datasheet
 Runs of 2026-12-24 through `signoff sim` and the block benches, on the drawn comparator of
 commit ec001ee (unchanged since).
-30. **The plan's hysteresis feedback had the wrong sign.** The issue writes the model's
+
+30. **The plan's hysteresis feedback had the wrong sign.** The plan wrote the model's
     comparison as VIN − VTH − offset − hyst·(s − ½). With s = 0 that moves the rising trip down
-    to VTH − hyst/2 and with s = 1 the falling trip up: negative feedback, under which s follows
-    VIN linearly across hyst and no hysteresis is left. Fix: the model uses + hyst·(s − ½)
-    (model/icefall_sense.va says why); tests/test_model.py holds the trips at VTH + offset ±
-    hyst/2.
+    to VTH − hyst/2, and with s = 1 the falling trip up. That is negative feedback, under which s
+    follows VIN linearly across hyst and no hysteresis is left. Fix: the model uses
+    + hyst·(s − ½) (the datasheet's section "Model" says why), and tests/test_model.py holds the
+    trips at VTH + offset ± hyst/2.
 31. **A smooth decision folds the trips inward.** s is driven by (1 + tanh(d/vsm))/2 inside a
-    positive feedback of gain hyst/(2·vsm); the output snaps at the fold of that curve, not at
+    positive feedback of gain hyst/(2·vsm). The output snaps at the fold of that curve, not at
     d = 0, so each trip lands inside the band by vsm·atanh(r) + hyst·(1 − r)/2 with
-    r = sqrt(1 − 2·vsm/hyst): 0.37 mV at vsm 0.1 mV and 27 mV (2.5 mV at vsm 1 mV). Found by
-    analysis before the first model run. Fix: vsm = 0.1 mV, and model/fit.py writes the card's
-    hysteresis so that its folded trips are the block's (fit.card_hys). At tt the model bench
-    gave 0.56 mV worst with a trial card of hysteresis typed in by hand near the block's (29.0,
-    27.6 and 27.0 mV, no fold correction), 0.16 mV with the fitted card.
-32. **The review's VIN range, 0 V to VDDH, overstresses the input pair at VDDH 3.6 V.** The
-    input devices' gates sit over the grounded body (sg13_hv rating 3.3 V gate to any
-    terminal). A scratch copy of the soa bench with VIN (and VTH) at 3.6 V, run on the schematic
-    through tools/spicerun.py at tt, ss_cold and ff_hot, gave peak ratio 1.092 (xp.xm1a / xm2a,
-    gate to body 3.603 V); at 3.3 V, 1.0008. Fix: the datasheet gives VIN and VTH an absolute
-    maximum of 3.2 V whatever VDDH, held by a new row of the project's own, soa_inputs
-    (benches/soa_inputs.sp: each input and both at 3.2 V, with VDDH up and while it is 0):
-    ratio 0.9705 at every corner. The circuit is unchanged; an input divider or clamp would cost
-    the current that the design has no divider to save.
+    r = sqrt(1 − 2·vsm/hyst). That is 0.37 mV at vsm 0.1 mV and 27 mV (2.5 mV at vsm 1 mV).
+    Found by analysis before the first model run. Fix: vsm = 0.1 mV, and the card's hysteresis
+    is solved so that its folded trips are the block's (card_hys in model/fit.py). At tt the
+    model bench gave 0.56 mV worst with a trial card whose hysteresis was typed in by hand near
+    the block's (29.0, 27.6 and 27.0 mV, no fold correction), and 0.16 mV with the fitted card.
+32. **A VIN range of 0 V to VDDH, as the review proposed, overstresses the input pair at VDDH
+    3.6 V.** The input devices' gates sit over the grounded body (sg13_hv rating 3.3 V gate to
+    any terminal). A scratch copy of the soa bench with VIN (and VTH) at 3.6 V, run on the
+    schematic through tools/spicerun.py at tt, ss_cold and ff_hot, gave peak ratio 1.092
+    (xp.xm1a and xm2a, gate to body 3.603 V). At 3.3 V it gave 1.0008. Fix: the datasheet gives
+    VIN and VTH an absolute maximum of 3.2 V whatever VDDH, held by a new row of the project's
+    own, soa_inputs. Its bench (benches/soa_inputs.sp) puts each input and both at 3.2 V, with
+    VDDH up and while it is 0, and gives a ratio of 0.9705 at every corner. The circuit is
+    unchanged, since an input divider or clamp would cost the current that the design has no
+    divider to save.
 33. **The receiver's first floorplan lost a row.** CORE_AREA 20 20 124 124 snapped to 26 rows
-    (98.28 um), under the 100 um that the platform's power ring wants. Fix: the core given on
+    (98.28 um), under the 100 um that the platform's power ring wants. Fix: the core is given on
     the cells' grid (sites 0.48 um, rows 3.78 um), 27 rows, 100.80 x 102.06 um.
 34. **The model's OSDI does not reach a command bench.** `signoff help spec` says that [spice]
-    applies to all simulations; a command bench that printed its environment and folder got the
+    applies to all simulations. A command bench that printed its environment and folder got the
     header (models, options, temperature, parameters) and the netlist, but no OSDI line in the
-    header, no SIGNOFF_* variable naming it and no .spiceinit (how deck benches get it was not
-    looked at: the project has none). Fix, in the project: tools/modelbench.py reads the
-    configuration's spice.osdi and loads each file in the model runs' .spiceinit, and fails
-    when the key is empty or a file is missing. Not a pending item: the row is judged by
-    signoff as it stands.
+    header, no SIGNOFF_* variable naming it and no .spiceinit. How deck benches get it was not
+    looked at, since the project has none. Fix, in the project: tools/modelbench.py reads the
+    configuration's spice.osdi and loads each file in the model runs' .spiceinit, and fails when
+    the key is empty or a file is missing. Not a pending item, because signoff judges the row as
+    it stands.
 35. **The receiver's flow failed in CI.** CI on a clean clone of commit 944a3aa stopped the
-    rx_flow bench at ORFS's first synthesis step: its Makefile runs its scripts/defaults.py with
-    PYTHON_EXE, which imports yaml, and CI exports PYTHON_EXE as its own venv's Python (KLayout
-    and psutil for the layout script), which has no yaml; on the machine's shell PYTHON_EXE has
+    rx_flow bench at ORFS's first synthesis step. ORFS's Makefile runs its scripts/defaults.py
+    with PYTHON_EXE, which imports yaml. CI exports PYTHON_EXE as its own venv's Python (KLayout
+    and psutil for the layout script), which has no yaml. On the machine's shell PYTHON_EXE has
     it, so the runs outside CI passed. Fix: flow/run.py hands ORFS a Python that imports yaml
-    (PYTHON_EXE, else its own Python, python3 or /usr/bin/python3) and fails when none does; .ci/run
-    installs python3-yaml from Debian. With PYTHON_EXE set to CI's venv, flow/run.py then gave
-    the same figures as before.
+    (PYTHON_EXE, else its own Python, python3 or /usr/bin/python3) and fails when none does, and
+    .ci/run installs python3-yaml from Debian. With PYTHON_EXE set to CI's venv, flow/run.py then
+    gave the same figures as before.
