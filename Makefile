@@ -41,6 +41,7 @@ $(GDS): layout/*.py
 # fit the model at tt and compare it
 model: $(GDS) $(OSDI)
 	$(SIM) model --corner tt --samples 0
+	$(SIM) model_delay --corner tt --samples 0
 
 $(OSDI): model/icefall_sense.va
 	@mkdir -p $(dir $@)

@@ -96,9 +96,11 @@ def main():
     ap = argparse.ArgumentParser(description="The model bench, a command bench of signoff.")
     ap.add_argument("--config", default="signoff/icefall_sense.toml")
     ap.add_argument("--vthr", default="1.0,1.75,2.5")
+    ap.add_argument("--delay", action="store_true",
+                    help="compare the delays at VTH 1.75 V in place of the trips (for the datasheet)")
     a = ap.parse_args()
-    vthrs = [float(v) for v in a.vthr.split(",") if v.strip()]
-    if not vthrs:
+    vthrs = [] if a.delay else [float(v) for v in a.vthr.split(",") if v.strip()]
+    if not vthrs and not a.delay:
         log("no threshold to run")
         return 2
     env = os.environ
@@ -153,8 +155,9 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         try:
             # start the extracted runs, which need no card
-            jobs[("ext", "delay")] = pool.submit(run, "ext", ext_text(DELAY, 1.75), "delay_ext",
-                                                 "ext delay.sp at VTH 1.75 V")
+            if a.delay:
+                jobs[("ext", "delay")] = pool.submit(run, "ext", ext_text(DELAY, 1.75), "delay_ext",
+                                                     "ext delay.sp at VTH 1.75 V")
             for vthr in vthrs:
                 jobs[("ext", vthr)] = pool.submit(run, "ext", ext_text(DECK, vthr), f"ext_{tag(vthr)}",
                                                   f"ext trip.sp at VTH {vthr} V")
@@ -168,8 +171,9 @@ def main():
                 print(f"{k} = {v:.4f}")
 
             # run the model through the same decks
-            jobs[("model", "delay")] = pool.submit(run, "model", model_text(DELAY, 1.75, card), "delay_model",
-                                                   "model delay.sp at VTH 1.75 V")
+            if a.delay:
+                jobs[("model", "delay")] = pool.submit(run, "model", model_text(DELAY, 1.75, card),
+                                                       "delay_model", "model delay.sp at VTH 1.75 V")
             for vthr in vthrs:
                 jobs[("model", vthr)] = pool.submit(run, "model", model_text(DECK, vthr, card),
                                                     f"model_{tag(vthr)}", f"model trip.sp at VTH {vthr} V")
@@ -185,8 +189,8 @@ def main():
                     print(f"model_{edge}_{t}_mv = {1e3 * (m - vthr):.4f}")
                     print(f"err_{edge}_{t}_mv = {errs[-1]:.4f}")
 
-            # print both delays at VTH 1.75 V, for the datasheet
-            for kind in ("ext", "model"):
+            # print both delays at VTH 1.75 V
+            for kind in ("ext", "model") if a.delay else ():
                 r, text = jobs[(kind, "delay")].result()
                 got = dict(TPD.findall(text))
                 if set(got) != {"tpd_rise_us", "tpd_fall_us"}:
@@ -198,7 +202,8 @@ def main():
                 j.cancel()
             log(str(e))
             return 1
-    print(f"trip_error_mv = {max(abs(e) for e in errs):.4f}")
+    if errs:
+        print(f"trip_error_mv = {max(abs(e) for e in errs):.4f}")
     return 0
 
 
