@@ -30,16 +30,18 @@ Runs named in the table:
      - The same at commit 17644d6, 2026-12-24: extracted, with the model bench, the receiver's
        bench and flow and four faults. SIGNOFF PASS.
    * - S4
-     - The same at commit {{S4_COMMIT}}, {{S4_DATE}}: extracted, with the model fitted in the
-       run at each corner and six faults. {{S4_VERDICT}}
+     - The same at commit 3db1652, 2026-12-24: extracted, with the model fitted in the
+       run at each corner and six faults. SIGNOFF PASS: every row met, five faults caught. The sixth fault, a slip of the
+       layout alone, belongs to the layout configuration, whose run at commit 1b081e2 passed with
+       it caught.
    * - B
      - Block benches through ``python3 tools/spicerun.py CORNER benches/blocks/DECK.sp`` at
        commit cd7e58f, 2026-12-23 (logs read, not kept).
    * - X
-     - ``make crossings`` (tools/crossings.py) at commit {{X_COMMIT}}, {{X_DATE}}: each block's
+     - ``make crossings`` (tools/crossings.py) at commit 60456e5, 2026-12-24: each block's
        shortest bench at the four crossings of the operating range.
    * - W
-     - ``make sweep`` at commit {{W_COMMIT}}, {{W_DATE}}: the long VIN sweep by plain ngspice
+     - ``make sweep`` at commit 60456e5, 2026-12-24: the long VIN sweep by plain ngspice
        at the three corners.
 
 Review of the plan
@@ -187,7 +189,7 @@ Review of the first landing
      - Three recorded attempts at the cause (failures, item 21): the stops follow the lv
        devices' PSP gate-current term. Not removed, since it is the kit's physics; the runner's
        retries stay and no tolerance is loosened.
-     - First-attempt share: 192 of 224 runs (S2), 195 of 227 (S3), {{S4_FIRST}} (S4).
+     - First-attempt share: 192 of 224 runs (S2), 195 of 227 (S3), 197 of 230 (S4).
    * - L3
      - The range between the locked corners (slow at 3.6 V and 70 C, fast at 3.0 V and 0 C) is
        never simulated.
@@ -232,7 +234,11 @@ Review of the layout, model, logic and datasheet landings
      - medium
      - The datasheet's section "Simulating the comparator" gives the options and the order
        of attempts, with the share of the sign-off runs that finishes at each.
-     - W: {{W_RESULT}}
+     - W: the sweep finished at attempt 3 at tt (the first two stopped), at attempt 1 at
+       ss_cold and ff_hot, with 0 wrong of 636 judged samples at each corner (31.8, 13.7 and
+       15.1 s). The sign-off run S4 finished 197 of 230 bench runs and 37 of 39 model-bench runs
+       at the first attempt; every other run finished by the fourth. The datasheet gives the
+       settings, the order of attempts and these shares.
    * - M4
      - The receiver flow's KLayout DRC ran on two threads (``--density_thr=2`` is the kit
        script's thread count).
@@ -241,7 +247,7 @@ Review of the layout, model, logic and datasheet landings
      - ``python3 flow/run.py`` on the tree committed as 243e283, twice: each of the three DRC decks'
        logs reports one thread; setup slack 1.7166 ns, hold 0.1191 ns, 0 router DRC, 0 KLayout
        DRC, 0 antenna violations, 61 cells, 934.42 um2, as before. The DRC took 81 to 104 s on
-       one thread (43 s on two). The rx_flow bench in S4: {{M4_S4}}.
+       one thread (43 s on two). The rx_flow bench in S4 gave the same figures, 182 s for the whole flow.
    * - M6
      - The specification's later paragraphs were not all built: no rows of the main function,
        a model read from a committed file, no fault that moves the model or is a slip of the
@@ -254,7 +260,11 @@ Review of the layout, model, logic and datasheet landings
        the crossings below; every source file restyled. The own script of the two kit rules
        (LU.b and the wide-metal spacing) is not written, because signoff's DRC runs the kit's
        deck, which holds both, and the project writes no check of what signoff checks.
-     - S4: {{M6_RESULT}}
+     - S4: function_typical and function_corners 0 wrong at every corner; model_trips 0.155 /
+       0.421 / 0.361 mV (tt / ss_cold / ff_hot) with the card fitted in the run;
+       model_hysteresis 27.84 / 26.16 / 31.14 mV; pair_diode_dummy caught by model_hysteresis
+       (67.0 to 83.6 mV); da_riser_via caught by lvs in the layout run at 1b081e2 (40 nets in
+       the layout, 39 in the schematic). X: every block works at every crossing.
 
 Crossings
 ---------
@@ -353,7 +363,7 @@ Timing
      - 5 min 32 s
    * - S4, with the model fitted in the run and six faults
      - 8 cores
-     - {{S4_TIME}}
+     - 10 min 43 s
    * - CI on a clean clone of {{CI_COMMIT}} with nothing beside it and an empty HOME
      - 8 cores
      - {{CI_TIME}}

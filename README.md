@@ -92,9 +92,10 @@ are kept in the review table, [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-Figures of `signoff run signoff/icefall_sense.toml -v` on 2026-12-24 at commit 17644d6 (4 min
-36 s on 8 cores), verdict SIGNOFF PASS with every row met. The comparator was drawn by
-`make layout` at that commit and extracted by signoff with wiring capacitance. Each worst case is
+Figures of `signoff run signoff/icefall_sense.toml -v` on 2026-12-24 at commit 3db1652 (10 min
+43 s on 8 cores), verdict SIGNOFF PASS with every row met and every fault caught. The comparator
+was drawn by `make layout` at that commit and extracted by signoff with wiring capacitance, and
+the model was fitted in the same run at each corner. Each worst case is
 taken over the corners tt, ss_cold and ff_hot and the row's conditions. The schematic column is
 the first landing's sign-off run at commit cd7e58f. The datasheet gives every row at every
 corner.
@@ -106,15 +107,18 @@ corner.
 | hysteresis | 15 to 45 mV | 27.03 to 29.05 mV | 25.28 mV (greatest 32.31 mV, ff_hot) | ss_cold, VTH 2.5 V | 24.95 mV | met |
 | delay at 50 mV overdrive | ≤ 5 us (stretch ≤ 2) | 1.39 us | 1.83 us | ss_cold, VTH 1.0 V | 1.55 us | met, stretch met |
 | decisions at ±60 mV, ss_cold, 0 and 70 °C | 0 wrong of 21 | – | 0 | ss_cold | 0 | met |
-| function_typical (decide bench at tt) | 0 wrong | not in that run | not in that run | – | – | not in that run |
-| function_corners (decide bench at every corner) | 0 wrong | not in that run | not in that run | – | – | not in that run |
+| function_typical (decide bench at tt) | 0 wrong of 21 | 0 | 0 | tt | – | met |
+| function_corners (decide bench at every corner) | 0 wrong of 21 | 0 | 0 | every corner | – | met |
 | startup, valid output after VDDH ramp | ≤ 200 us | 8.91 us | 10.45 us | ss_cold | 10.3 us | met |
 | soa, terminal voltage over rating at VDDH 3.6 V | ≤ 1.0 | 0.955 | 0.9685 | ss_cold | 0.968 | met |
-| model_trips | ≤ 5 mV | 0.162 mV | 0.418 mV | ss_cold | – | met |
+| model_trips | ≤ 5 mV | 0.155 mV | 0.421 mV | ss_cold | – | met |
 
 The schematic's offset sigma was low for a cause not found ([failures](doc/failures.md), item
 28). The comparator's figures are the same, to the digits printed, as those of the layout's
-first sign-off run at commit 532525b, since the design did not change between the two.
+first sign-off run at commit 532525b, since the design has not changed. The previous
+sign-off run (commit 17644d6, with the model's cards read from model/params.inc) gave
+model_trips 0.162 / 0.418 / 0.337 mV against 0.155 / 0.421 / 0.361 mV here (tt / ss_cold /
+ff_hot).
 
 The project's own rows, from the same run, extracted:
 
@@ -126,27 +130,30 @@ The project's own rows, from the same run, extracted:
 | hysteresis_mismatch | hysteresis of each of 30 mismatch samples at every corner, VTH 1.0 and 2.5 V (L5) | 15 to 45 mV | 19.40 to 36.04 mV |
 | hysteresis_range | hysteresis on the slow and fast process at VDDH 3.0 and 3.6 V, 0 and 70 °C (L3) | 15 to 45 mV | 24.19 to 33.27 mV |
 | soa_inputs | VIN and VTH at the absolute maximum of 3.2 V, with VDDH up and while it is 0 (L6) | ≤ 1.0 | 0.9705 at every corner |
-| model_hysteresis | the hysteresis that the model is fitted to at each corner | 15 to 45 mV | not in that run |
+| model_hysteresis | the hysteresis that the model is fitted to at VTH 1.75 V, at each corner | 15 to 45 mV | 27.84 / 26.16 / 31.14 mV (tt / ss_cold / ff_hot) |
 | rx_failures | the receiver's bench | 0 | 0 of 140,155 compared values |
-| rx_setup_slack | worst setup slack at 50 MHz, slow and fast libraries (the 2 ns bound on sense_i) | ≥ 0 ns | 1.717 ns |
-| rx_hold_slack | worst hold slack | ≥ 0 ns | 0.119 ns |
+| rx_setup_slack | worst setup slack at 50 MHz, slow and fast libraries (the 2 ns bound on sense_i) | ≥ 0 ns | 1.7166 ns |
+| rx_hold_slack | worst hold slack | ≥ 0 ns | 0.1191 ns |
 | rx_route_drc, rx_klayout_drc, rx_antenna | router DRC, the kit's KLayout DRC, antenna violations | 0 | 0 / 0 / 0 |
 | (flow figures) | receiver area | – | 61 cells, 934 um² of standard cells in a 10,288 um² core (the power ring sets it) |
 
 The planted faults in tests/faults/ are patches applied to a copy of the project, and each must
-turn a met row into a missed one. Each fault of the comparator patches the drawn device as well
-as the schematic.
+turn a met row into a missed one. Each circuit fault patches the drawn device as well as the
+schematic, and the copy's layout is drawn again. The last fault is a slip of the layout alone
+and belongs to the layout's configuration.
 
-| fault | row that catches it | figure in the faulty copy |
-|---|---|---|
-| keeper_unlimited.patch | decisions_high_vddl | 14 wrong decisions |
-| header_shorted.patch | vin0_margin | 0.42 mV of margin |
-| rx_single_sync.patch | rx_failures | 5,884 failures |
-| rx_no_clear.patch | rx_failures | 43,209 failures |
+| fault | slip | caught by | figure in the faulty copy |
+|---|---|---|---|
+| keeper_unlimited.patch | the keeper switched straight from VDDL | decisions_high_vddl | 14 wrong decisions |
+| header_shorted.patch | the loads' header drawn 0.96 um long | vin0_margin | 0.42 mV of margin |
+| pair_diode_dummy.patch | one diode load finger a side wired as a dummy, alpha 3 in place of 1.5 | model_hysteresis, on the fitted model | 67.0 to 83.6 mV |
+| rx_single_sync.patch | the synchroniser's second flop dropped | rx_failures | 5,884 failures |
+| rx_no_clear.patch | the rise event's clear dropped | rx_failures | 43,209 failures |
+| da_riser_via.patch | the via landing DA's outer riser on its gate track left out of the layout | lvs of the layout's configuration | 40 nets in the layout against 39 |
 
 The layout's own configuration, `signoff run signoff/icefall_sense_layout.toml` (kind analog),
-gave SIGNOFF PASS on 2026-12-23 at commit 532525b (9 s) and again on 2026-12-24 at commit
-17644d6 (8 s).
+gave SIGNOFF PASS on 2026-12-24 at commit 1b081e2 (21 s, with its fault), after passing on
+2026-12-23 at commit 532525b and on 2026-12-24 at commit 17644d6.
 
 | check | result |
 |---|---|

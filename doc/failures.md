@@ -225,3 +225,29 @@ commit ec001ee (unchanged since).
     (PYTHON_EXE, else its own Python, python3 or /usr/bin/python3) and fails when none does, and
     .ci/run installs python3-yaml from Debian. With PYTHON_EXE set to CI's venv, flow/run.py then
     gave the same figures as before.
+
+## Model fitted in the run, crossings and CI time
+
+The figures in this section come from the runs of 2026-12-24 that each item names.
+
+36. **The delay stretch is missed where fast transistors meet slow passives.** `make crossings`
+    at commit 60456e5 ran each block's shortest bench at four crossings of the operating range.
+    At ff with wcs passives, VDDH 3.0 V and 0 C, the block sum of the delay (pair_delay plus
+    shift_tshift) is 2.00 us at VDDL 1.08 V and VTH 1.0 V, and 2.32 us at VDDL 1.32 V, against
+    the 2 us stretch. The wcs rhigh sets I0 as low as at ss_cold (33.85 nA), so I_pu is low
+    (21.1 nA), and a higher VDDL lengthens t_shift (0.414 us against 0.328 us). Not mended: the
+    binding 5 us row holds there, and the stretch row gates nothing. The case is listed in
+    signoff/pending.
+37. **A trip error far under its bound read as a missing unit prefix.** The model bench at tt
+    printed trip_error_mv = 0.155, and `signoff sim` judged the row "not measured", saying that
+    the figure seemed not to be printed in mV. Fix: the model bench's [[bench]] lists the figure
+    in as_printed, since the bench does print it in mV.
+38. **The sign-off run grew from 4 min 36 s to 13 min 24 s.** At commit 1b081e2 the run added
+    the decide bench at tt and ff_hot (rows function_typical and function_corners, seven decide
+    runs in all, 27 to 160 s each with their retries), the model's fit with a delay comparison
+    of about 50 s a run at each corner, the same again for the model-moving fault, and the
+    receiver flow's KLayout DRC on one thread (about 100 s against 43 s), whose bench came last
+    in the run's order and ran alone for about 200 s at its end. Fix: the delay comparison moved
+    to a bench of its own (model_delay, no row), which left the model bench at about 25 s a
+    corner, and the receiver's rows moved ahead of the project's other rows. The run at commit
+    3db1652 took 10 min 43 s, with the flow still last; the reorder came after it.
