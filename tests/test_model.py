@@ -141,3 +141,41 @@ def test_bench_without_signoff_environment_fails():
     p = subprocess.run([sys.executable, str(ROOT / "tools" / "modelbench.py")], capture_output=True,
                        text=True, env=env, cwd=ROOT)
     assert p.returncode != 0
+
+
+def test_card_parameters_follow_the_block_figures():
+    g = dict(i0=50e-9, rows={1.0: (1.016, 0.986), 1.75: (1.764, 1.736), 2.5: (2.513, 2.487)},
+             pr=1.5, pf=0.9, xr=0.1, xf=0.05, dr=1.6e-6, df=0.95e-6,
+             ih0=0.23, ih1=0.21, il0=0.036, il1=0.011)
+    p = fit.params(g)
+    assert abs(p["vos1"] - 1e-3) < 1e-12 and abs(p["vos2"]) < 1e-12 and abs(p["vos3"]) < 1e-12
+    assert abs(p["hys1"] - 2 * fit.fold(p["hys1"]) - 30e-3) < 1e-9
+    assert p["hys2"] > 28e-3 and p["hys3"] > 26e-3
+    assert abs(p["tau_r"] - 1.6e-6 / math.log(2)) < 1e-15
+    assert abs(p["tau_f"] - 0.95e-6 / math.log(2)) < 1e-15
+    assert abs(p["ih0"] - 0.23e-6) < 1e-15 and abs(p["il1"] - 0.011e-6) < 1e-15
+    figs = dict(fit.figures(g))
+    assert abs(figs["hyst_mv"] - 28.0) < 1e-9 and abs(figs["i0_na"] - 50.0) < 1e-9
+    assert abs(figs["tau_rise_us"] - 1.6 / math.log(2)) < 1e-9
+
+
+def test_card_hysteresis_needs_a_latch():
+    with pytest.raises(RuntimeError):
+        fit.card_hys(0.2e-3)
+    with pytest.raises(RuntimeError):
+        fit.card_hys(-2e-3)
+
+
+def test_fit_fails_on_a_missing_block_figure():
+    with pytest.raises(RuntimeError):
+        fit.measure(lambda deck, params, tag: {}, lambda: (0.2, 0.2, 0.03, 0.01), 3.3)
+
+
+def test_block_deck_sets_its_parameters_after_the_header(tmp_path):
+    deck = tmp_path / "blk.sp"
+    deck.write_text("blk title\n.include cells/icefall_pair.sp\n.control\ntran 1u 1m 0 2u\n.endc\n.end\n")
+    text = modelbench.block_deck(deck, "/h/header.spice", {"vthr": 1.75, "i0": "5e-08"}, 0.9, None)
+    lines = text.splitlines()
+    assert lines[0] == "blk title" and lines[1] == ".include /h/header.spice"
+    assert lines.index(".param vthr=1.75") > 1 and ".param i0=5e-08" in lines
+    assert "tran 1u 1m 0 1.8u" in lines

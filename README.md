@@ -62,7 +62,7 @@ compile the model first.
 | command | what it does | needs | writes |
 |---|---|---|---|
 | `make layout` | draws the comparator from the kit's PCells | KLayout's Python module ($PYTHON_EXE) | build/layout/icefall_sense.gds, doc/layout.png |
-| `make model` | compiles the model, then runs the model bench at tt (fit and trip comparison) | OpenVAF, signoff | build/model/icefall_sense.osdi, build/signoff/ |
+| `make model` | compiles the model, then runs the model bench at tt (fit and trip comparison) and the model_delay bench (fit and delay comparison) | OpenVAF, signoff | build/model/icefall_sense.osdi, build/signoff/ |
 | `make fit` | runs the model bench at tt, ss_cold and ff_hot and gathers the three cards | signoff | model/params.inc |
 | `make typ` | every bench at tt with mean models, then one results table | signoff | build/signoff/ |
 | `make trip` | the trip bench at VTH 1.0 to 2.5 V in 0.25 V steps | signoff | build/signoff/ |
