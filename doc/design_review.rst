@@ -364,11 +364,19 @@ Timing
    * - S4, with the model fitted in the run and six faults
      - 8 cores
      - 10 min 43 s
-   * - CI on a clean clone of {{CI_COMMIT}} with nothing beside it and an empty HOME
+   * - CI on a clean clone of 54bc1ce with nothing beside it and an empty HOME
      - 8 cores
-     - {{CI_TIME}}
+     - 11 min 7 s
+   * - CI on a clean clone of 87e6723 with nothing beside it and an empty HOME (pytest 74
+       passed, both configurations SIGNOFF PASS, six faults caught)
+     - 8 cores
+     - 10 min 52 s
 
-No run was timed on a 2-core machine.
+CI misses the 10-minute aim by about one minute (the specification aims at 30). The seven decide
+runs of the new rows take 27 to 160 s each with their retries, and the receiver flow's
+single-threaded KLayout DRC brings its bench to about 185 s; signoff starts that bench after the
+runs of the specification's rows, so it ends the run alone, for half a minute to a minute
+(failures, item 38). No run was timed on a 2-core machine.
 
 Findings not yet built
 ----------------------

@@ -250,4 +250,6 @@ The figures in this section come from the runs of 2026-12-24 that each item name
     in the run's order and ran alone for about 200 s at its end. Fix: the delay comparison moved
     to a bench of its own (model_delay, no row), which left the model bench at about 25 s a
     corner, and the receiver's rows moved ahead of the project's other rows. The run at commit
-    3db1652 took 10 min 43 s, with the flow still last; the reorder came after it.
+    3db1652 took 10 min 43 s, with the flow still last; the reorder came after it. CI on a clean
+    clone of 87e6723 took 10 min 52 s in all, and the flow still ended the run about half a minute
+    after the last other bench.
