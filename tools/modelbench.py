@@ -105,8 +105,7 @@ def main():
         return 2
     env = os.environ
     try:
-        d = pathlib.Path(env["SIGNOFF_DIR"])
-        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        d, header, netlist = runbench.signoff_env()
         corner, vdd, vddl = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDL"])
     except KeyError as e:
         log(f"{e.args[0]} is not set (run through signoff)")

@@ -140,6 +140,13 @@ def simulate(d, text_for, deck="run.sp"):
     raise RunFailed(f"all {len(ATTEMPTS)} attempts stopped on 'timestep too small' in {d}")
 
 
+def signoff_env():
+    """Run folder, header and netlist that signoff gives a command bench; KeyError names a
+    missing one."""
+    env = os.environ
+    return pathlib.Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("deck", help="a plain ngspice deck, such as benches/idd.sp")
@@ -148,8 +155,7 @@ def main():
 
     # take the corner and the comparator that signoff gives
     try:
-        d = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        d, header, netlist = signoff_env()
     except KeyError as e:
         print(f"runbench: {e.args[0]} is not set (run through signoff)", file=sys.stderr)
         return 2

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Long VIN sweep by plain ngspice."""
 import os
-import pathlib
 import sys
 import time
 
@@ -16,8 +15,7 @@ NEED = ("judged", "missing", "wrong")
 def main():
     # take the comparator that signoff gives
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, header, netlist = runbench.signoff_env()
     except KeyError as e:
         print(f"sweep: {e.args[0]} is not set (run through signoff)", file=sys.stderr)
         return 2
