@@ -371,6 +371,10 @@ Timing
        passed, both configurations SIGNOFF PASS, six faults caught)
      - 8 cores
      - 10 min 52 s
+   * - CI on a clean clone of af492e6 with nothing beside it and an empty HOME (pytest 74
+       passed, both configurations SIGNOFF PASS, six faults caught, exit 0)
+     - 8 cores
+     - 10 min 47 s
 
 CI misses the 10-minute aim by about one minute (the specification aims at 30). The seven decide
 runs of the new rows take 27 to 160 s each with their retries, and the receiver flow's
