@@ -92,6 +92,9 @@ TRIP_CMD  := $(CURVE_SIM) trip --corner tt --samples 0 --at vthr=1.0,1.25,1.5,1.
 OD_CMD    := $(CURVE_SIM) delay_od --corner $(CORNERS) --samples 0 --at vthr=1.75 --at od=0.01,0.02,0.03,0.05,0.07,0.1 --out build/curves/delay_od
 # idle current against temperature
 IDD_CMD   := $(CURVE_SIM) idd --corner $(CORNERS) --samples 0 --at temp=0,25,50,70 --out build/curves/idd
+# OUT through a VDDH sequence at the slow corner
+# The power bench runs its four decks; only benches/power.sp's waveforms are gathered.
+POWER_CMD := $(CURVE_SIM) power --corner ss_cold --samples 0 --out build/curves/power
 
 curves: $(GDS) $(OSDI)
 	@mkdir -p doc/data
@@ -104,6 +107,9 @@ curves: $(GDS) $(OSDI)
 	$(OD_CMD)
 	$(CURVE_RUN) build/curves/delay_od delay_od doc/data/delay_vs_od.csv --runs 18 \
 	  --need tpd_rise_us,tpd_fall_us,trip_rise_v,trip_fall_v --cmd "make curves: $(OD_CMD)"
+	$(POWER_CMD)
+	python3 doc/curvedata.py wave build/curves/power power power doc/data/power_seq.csv --corner ss_cold \
+	  --need vddh,vddl,out1,out2,out3,out4 --cmd "make curves: $(POWER_CMD)"
 
 # copy a whole sign-off run's values
 # SIGNOFF_RUN names the run in the data's first line; it is passed in single quotes, so it must

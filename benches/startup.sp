@@ -3,11 +3,11 @@ startup: valid OUT after VDDH ramps
 
 * ramp VDDH in 10 us, VDDL already on
 VH  vddh 0 PWL(0 0 10u {vdd})
-VL  vddl 0 {vddl}
+VL  vddl 0 PWL(0 0 1u {vddl})
 
 * bring VDDL late, or dip it
 VL2 vddl2 0 PWL(0 0 100u 0 110u {vddl})
-VL3 vddl3 0 PWL(0 {vddl} 200u {vddl} 210u 0 230u 0 240u {vddl})
+VL3 vddl3 0 PWL(0 0 1u {vddl} 200u {vddl} 210u 0 230u 0 240u {vddl})
 
 * copy 1 at VTH 1.0 V, VIN +60 mV, X high
 VS1 vs1 0 1.06

@@ -11,10 +11,14 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from runbench import FIG  # noqa: E402
+from runbench import FIG, netlist_kind  # noqa: E402
 
 PARAM = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 TEMP = re.compile(r"^\.temp\s+(\S+)\s*$", re.I)
+WRDATA = re.compile(r"^\s*wrdata\s+(\S+)\s+(.+?)\s*$", re.I)
+TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.I)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 def fail(msg):
@@ -97,6 +101,130 @@ def runs(a):
     print(f"curvedata: {a.csv}: {len(rows)} runs of {a.bench} from {base}", file=sys.stderr)
 
 
+def spice_time(text):
+    """Seconds of a SPICE time such as 470u."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnum]?)s?", text.lower())
+    if not m:
+        fail(f"cannot read the time {text!r}")
+    return float(m.group(1)) * SCALE[m.group(2)]
+
+
+def read_deck(run):
+    """Wave file, its vector names, the tran's stop time and the netlist of a run's deck."""
+    if not run.is_file():
+        fail(f"{run} is missing")
+    lines = run.read_text().splitlines()
+
+    # take the one wrdata line and the one tran line
+    wr = [m for m in map(WRDATA.match, lines) if m]
+    tran = [m for m in map(TRAN.match, lines) if m]
+    if len(wr) != 1 or len(tran) != 1:
+        fail(f"{run}: {len(wr)} wrdata and {len(tran)} tran lines, one of each expected")
+    names = []
+    for v in wr[0].group(2).split():
+        m = re.fullmatch(r"v\(([A-Za-z0-9_]+)\)", v, re.I)
+        if not m:
+            fail(f"{run}: wrdata writes {v!r}, not a node voltage")
+        names.append(m.group(1).lower())
+
+    # find the netlist, the include after signoff's header (tools/runbench.py writes it so)
+    inc = INCLUDE.match(lines[2]) if len(lines) > 2 else None
+    if not inc or not pathlib.Path(inc.group(1)).is_file():
+        fail(f"{run}: its third line does not include a netlist that is there")
+    return run.parent / wr[0].group(1), names, spice_time(tran[0].group(2)), inc.group(1)
+
+
+def read_wave(path, names, tstop):
+    """Time and one list a vector of a wrdata file, which repeats the time before each vector."""
+    if not path.is_file():
+        fail(f"{path} is missing")
+    time, cols = [], [[] for _ in names]
+    for i, line in enumerate(path.read_text().splitlines(), 1):
+        # read one line of time and value pairs
+        try:
+            nums = [float(x) for x in line.split()]
+        except ValueError:
+            fail(f"{path}, line {i}: garbled: {line[:80]!r}")
+        if len(nums) != 2 * len(names):
+            fail(f"{path}, line {i}: {len(nums)} numbers, {2 * len(names)} expected for {', '.join(names)}")
+
+        # check that the pairs share one time, later than the line before
+        t = nums[0]
+        if any(abs(x - t) > 1e-9 * max(abs(t), 1e-12) for x in nums[0::2]):
+            fail(f"{path}, line {i}: its time columns differ")
+        if time and t < time[-1]:
+            fail(f"{path}, line {i}: time goes back from {time[-1]:g} to {t:g} s")
+        time.append(t)
+        for c, v in zip(cols, nums[1::2]):
+            c.append(v)
+
+    # refuse a run that stopped early
+    if not time:
+        fail(f"{path}: no data")
+    if time[-1] < tstop * (1 - 1e-6):
+        fail(f"{path}: ends at {time[-1] * 1e6:g} us, before the tran's stop at {tstop * 1e6:g} us")
+    return time, cols
+
+
+def decimate(time, cols, step, grid):
+    """Indices to keep: the first point of each grid interval, each point where a column moved
+    by more than step since the last kept one, and the point before it."""
+    keep = [0]
+    edge = time[0] + grid
+    slack = grid * 1e-6
+    for i in range(1, len(time)):
+        moved = any(abs(c[i] - c[keep[-1]]) > step for c in cols)
+        if moved and keep[-1] != i - 1:
+            keep.append(i - 1)
+
+        # count a time a rounding short of a grid line as on it
+        if moved or time[i] >= edge - slack or i == len(time) - 1:
+            keep.append(i)
+            while edge <= time[i] + slack:
+                edge += grid
+    return keep
+
+
+def wave(a):
+    # find the bench's one run folder, at the corner asked for
+    base = pathlib.Path(a.out) / "spec" / a.bench
+    dirs = sorted(p for p in base.glob("*") if p.is_dir()) if base.is_dir() else []
+    if len(dirs) != 1:
+        fail(f"{base}: {len(dirs)} run folders, one expected")
+    d = dirs[0]
+    where, cond, _ = read_run(d)
+    if cond["corner"] != a.corner:
+        fail(f"{d}: a run at {where!r}, not at {a.corner}")
+
+    # read the deck as it ran, then its waveforms
+    run = d / a.deck / "run.sp"
+    path, names, tstop, netlist = read_deck(run)
+    need = [n for n in a.need.split(",") if n]
+    missing = [n for n in need if n not in names]
+    if missing:
+        fail(f"{run}: wrdata writes no v({'), v('.join(missing)})")
+    if path.is_file() and path.stat().st_mtime < run.stat().st_mtime:
+        fail(f"{path} is older than the last attempt's {run.name}")
+    time, cols = read_wave(path, names, tstop)
+    cols = [cols[names.index(n)] for n in need]
+    print(f"curvedata: {path}: {len(time)} points of {', '.join(need)}", file=sys.stderr)
+
+    # keep the edges and a grid
+    keep = decimate(time, cols, a.step_mv * 1e-3, a.grid_us * 1e-6)
+    kind = "extracted" if netlist_kind(pathlib.Path(netlist).read_text()) == "flat" else "schematic"
+
+    # write one line a kept point
+    buf = io.StringIO()
+    w = csv.writer(buf, lineterminator="\n")
+    w.writerow(["corner", "temp", "netlist", "time_us"] + [f"{n}_v" for n in need])
+    for i in keep:
+        w.writerow([cond["corner"], cond["temp"], kind, f"{time[i] * 1e6:.4f}"]
+                   + [f"{c[i]:.4f}" for c in cols])
+    pathlib.Path(a.csv).write_text(provenance(a.cmd) + buf.getvalue())
+    print(f"curvedata: {a.csv}: {len(keep)} of {len(time)} points of {a.deck} at {where} ({kind})",
+          file=sys.stderr)
+
+
 def copy(a):
     src = pathlib.Path(a.values)
     if not src.is_file():
@@ -130,8 +258,20 @@ def main():
     c.add_argument("values")
     c.add_argument("csv")
     c.add_argument("--source", required=True, help="which run it is, for the file's first line")
+
+    # gather one deck's waveforms from a run of a signoff sim
+    v = sub.add_parser("wave", help="the wrdata waveforms of one deck of OUT/spec/BENCH/CORNER/DECK/")
+    v.add_argument("out", help="the --out folder of the signoff sim")
+    v.add_argument("bench")
+    v.add_argument("deck", help="the deck's folder in the run folder, such as power for benches/power.sp")
+    v.add_argument("csv")
+    v.add_argument("--corner", required=True, help="the corner that the one run must be at")
+    v.add_argument("--need", required=True, help="nodes that the deck's wrdata must write, with commas")
+    v.add_argument("--step-mv", type=float, default=5.0, help="keep a point where a node moved this far")
+    v.add_argument("--grid-us", type=float, default=1.0, help="and one point in each interval this long")
+    v.add_argument("--cmd", required=True, help="the command, for the file's first line")
     a = ap.parse_args()
-    runs(a) if a.what == "runs" else copy(a)
+    {"runs": runs, "copy": copy, "wave": wave}[a.what](a)
 
 
 if __name__ == "__main__":

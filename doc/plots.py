@@ -231,6 +231,67 @@ def idd():
     save(fig, "plot_idd.png", [f"data/idd_vs_temp.csv: {src}"])
 
 
+def crossings(time, v, level):
+    """(time, +1 or -1) where v crosses level going up or down, interpolated."""
+    out = []
+    for i in range(1, len(v)):
+        if (v[i - 1] < level) != (v[i] < level):
+            f = (level - v[i - 1]) / (v[i] - v[i - 1])
+            out.append((time[i - 1] + f * (time[i] - time[i - 1]), 1 if v[i] > v[i - 1] else -1))
+    return out
+
+
+def power():
+    outs = ["out1_v", "out2_v", "out3_v", "out4_v"]
+    src, rows = load("power_seq.csv", ["temp", "time_us", "vddh_v", "vddl_v", *outs])
+    runs = {(r["corner"], r["temp"], r["netlist"]) for r in rows}
+    if len(runs) != 1:
+        fail(f"power_seq.csv: more than one run: {sorted(runs)}")
+    corner, temp, netlist = runs.pop()
+    t = [r["time_us"] for r in rows]
+    vddh = [r["vddh_v"] for r in rows]
+    vdd, vddl = max(vddh), max(r["vddl_v"] for r in rows)
+
+    # find the VDDH events at half its value, which must be up, down and up again
+    ev = crossings(t, vddh, vdd / 2)
+    if [d for _, d in ev] != [1, -1, 1]:
+        fail(f"power_seq.csv: VDDH crosses {vdd / 2:g} V as {[d for _, d in ev]}, not up, down, up")
+    up, down, back = (x for x, _ in ev)
+
+    # draw the rails, then OUT of the four copies
+    fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=SIZE, layout="constrained")
+    a1.plot(t, vddh, color="#1f6fb4", label="VDDH")
+    a1.plot(t, [r["vddl_v"] for r in rows], color="#6a3d9a", label="VDDL")
+    style = {"out1_v": ("#2e9a4a", "-", "VTH 1.0 V, VIN 60 mV above"),
+             "out3_v": ("#1f6fb4", "--", "VTH 2.5 V, VIN 60 mV above"),
+             "out2_v": ("#c8442d", "-", "VTH 1.0 V, VIN 60 mV below"),
+             "out4_v": ("#e08a2c", ":", "VTH 2.5 V, VIN 60 mV below")}
+    for k, (col, ls, lab) in style.items():
+        a2.plot(t, [r[k] for r in rows], color=col, ls=ls, lw=1.3, label=lab)
+
+    # mark the events in words
+    for a in (a1, a2):
+        a.axvspan(down, back, color="0.5", alpha=0.08, lw=0)
+        for x in (up, down, back):
+            a.axvline(x, color="0.4", lw=0.7, ls=":")
+    for x, words, ha in ((up, "VDDH up", "left"), ((down + back) / 2, "VDDH absent", "center"),
+                         (back, "VDDH back", "left")):
+        a1.text(x + (4 if ha == "left" else 0), vdd * 1.12, words, ha=ha, fontsize=8, color="0.25")
+
+    # label the axes
+    a1.set_ylim(-0.2, vdd * 1.3)
+    a2.set_ylim(-0.1, vddl * 1.45)
+    a1.set_ylabel("rail (V)")
+    a2.set_ylabel("OUT (V)")
+    a2.set_xlabel("time (µs)")
+    a2.set_xlim(t[0], t[-1])
+    a1.legend(loc="center right", ncols=1)
+    a2.legend(loc="upper right", ncols=2, fontsize=7)
+    fig.suptitle(f"Power sequence, VDDL first: {corner}, {temp:g} °C, VDDH {vdd:.1f} V, VDDL {vddl:.2f} V, "
+                 f"{netlist}", fontsize=10, x=0.01, ha="left")
+    save(fig, "plot_power.png", [f"data/power_seq.csv: {src}"])
+
+
 def main():
     global OUTDIR
 
@@ -244,6 +305,7 @@ def main():
     hysteresis()
     delay()
     idd()
+    power()
 
 
 if __name__ == "__main__":

@@ -38,6 +38,8 @@ XG2 = ux(3) + 5.06 + (UP - 5.06) / 2
 XNS = ux(3) + 1.34              # NS and PB on Metal3 over M1, between its strips
 XPB = ux(3) + 3.72
 XBS = ux(5) + 2.53              # MC's drain strip, where S goes down
+XNX = ux(8) + 2.53              # NB's cover down to row 0's shield, over the dummy
+YNX = uy(0) + 3.3               # NB's exit to the right, under row 0's shield
 
 
 def path(cell, m, pts, w=0.2):
@@ -201,6 +203,18 @@ def draw_sinks():
     v(2, 7, 1)
     wire(cell, 2, d[2, 7].sx(1), tk(2, 1), W - 0.4, tk(2, 1))
     via(cell, W - 0.4, tk(2, 1), 2, 3)
+
+    # take NB out right, for the ready block
+    # Row 0's NB line runs on into the gap before the dummy column and down, then out on Metal2
+    # over the dummy, under a Metal3 cover tied to the row's shield.
+    xg = ux(7) + 5.06 + (UP - 5.06) / 2
+    wire(cell, 1, d[0, 7].gx(1), uy(0) + 4.4, xg, uy(0) + 4.4, 0.3)
+    wire(cell, 1, xg, uy(0) + 4.4, xg, YNX, 0.3)
+    via(cell, xg, YNX, 1, 2)
+    wire(cell, 2, xg, YNX, W, YNX)
+    wire(cell, 3, xg, YNX, W, YNX, 0.5)
+    wire(cell, 3, XNX, YNX, XNX, uy(0) + 4.4, 0.5)
+    via(cell, XNX, uy(0) + 4.4, 2, 3)
 
     # add the VSS pads
     for x in (1.0, W - 1.0):
@@ -433,7 +447,8 @@ def draw_bias_region(top, x0, y0):
     wire(top, 3, x0 + XE, ys + 0.1, x0 + XE, y0 + info["xnb_top"] - 0.3, 0.5)
 
     # add the pins
-    pins = {}
+    # NB's exit is Metal2 under its cover, so it gets no pad.
+    pins = {"NB": [(x0 + W, ys + YNX)]}
     pin(top, pins, "TAIL", x0 + ux(1) + 2.53, ys + HS - 0.4)
     pin(top, pins, "PBS", x0 + ux(0) + 2.53, ys + HS - 0.4)
     pin(top, pins, "SPB", x0 + W - 0.4, ys + tk(2, 1))

@@ -11,6 +11,7 @@ from kit import LY, MET, TXT, box, via, g, db  # noqa: E402
 from pair import draw_pair_region  # noqa: E402
 from bias import draw_bias_region  # noqa: E402
 from shift import draw_shift_region  # noqa: E402
+from ready import draw_ready_region  # noqa: E402
 
 ROOT = HERE.parent
 
@@ -52,13 +53,15 @@ def label(cell, m, p, name):
 def draw():
     top = LY.create_cell("icefall_sense")
 
-    # place the three regions
+    # place the four regions
     b = draw_bias_region(top, 0.0, 0.0)
     progress("bias region drawn")
     p = draw_pair_region(top, 0.0, 65.0)
     progress("pair region drawn")
     s = draw_shift_region(top, 58.0, 65.2)
     progress("shift region drawn")
+    r = draw_ready_region(top, 73.9, 8.0)       # right of the bias region, under the shift's end
+    progress("ready region drawn")
 
     # route TAIL and PBS
     # Each Metal4 run has a height of its own and each Metal5 run an x of its own, so that two
@@ -81,6 +84,36 @@ def draw():
     zroute(top, b["VSS"][1], s["VSS"][1], 64.0, False)
     zroute(top, p["VSS"][0], b["VSS"][0], 64.5, False)
 
+    # run NB to the ready block
+    # NB leaves the sinks on Metal2 and runs down the 0.9 um gap to the ready block under a
+    # 0.5 um Metal3 cover, tied to VSS at the sinks' shield and at the ready block's ptap ring.
+    (xn, yn), (xt, yt) = b["NB"][0], r["NB"][0]
+    xl = xn + 0.45                                  # middle of the gap
+    for m, w in ((2, 0.2), (3, 0.5)):
+        seg(top, m, xn, yn, xl, yn, w)
+        seg(top, m, xl, yn, xl, yt, w)
+    seg(top, 2, xl, yt, xt, yt, 0.2)
+    seg(top, 3, xl, yt, xt + 0.2, yt, 0.5)
+    via(top, xt, yt, 1, 2)
+    (xs, ys), (xr, yr) = r["VSS"]
+    seg(top, 3, xs, yt, xs, ys, 0.5)
+    via(top, xs, ys, 1, 3)
+
+    # join the ready block's logic ring to the sinks' ring
+    box(top, MET[1], xn - 0.5, yr - 0.25, xr + 0.15, yr + 0.25)
+
+    # route LT, VTH and PB to the ready block
+    zroute(top, p["LT"][0], r["LT"][0], 57.05, True)
+    zroute(top, p["VTH"][0], r["VTH"][0], 57.65, True)
+    zroute(top, b["SPB"][0], r["PB"][0], 76.0, True)
+
+    # route HOLD, RDYB and VDDL up to the shift region
+    # The fault hold_unwired leaves the shift without HOLD and RDYB pins, and so unrouted.
+    for net, mid in (("HOLD", 82.0), ("RDYB", 81.0)):
+        if net in s:
+            zroute(top, r[net][0], s[net][0], mid, True)
+    zroute(top, r["VDDL"][0], s["VDDL"][2], 83.1, True)
+
     # label the ports
     for net, pt in (("VIN", p["VIN"][0]), ("VTH", p["VTH"][0]), ("OUT", s["OUT"][0]), ("VDDL", s["VDDL"][0])):
         via(top, pt[0], pt[1], 3, 4, pad=0.4)
@@ -88,7 +121,7 @@ def draw():
     label(top, 5, (xv, yb), "VDDH")
     label(top, 5, b["VSS"][1], "VSS")
     progress("routes and ports drawn")
-    return top, b, p, s
+    return top, b, p, s, r
 
 
 def picture(gds, png):
@@ -115,7 +148,7 @@ def picture(gds, png):
 
 
 if __name__ == "__main__":
-    top, b, p, s = draw()
+    top, b, p, s, r = draw()
 
     # write GDS and picture
     out = ROOT / "build" / "layout"

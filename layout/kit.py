@@ -80,21 +80,39 @@ def rects(pc, layer):
 class Dev:
     """One kit PCell placed at (x, y), with its Metal1 strips (sd) and gate fingers."""
 
-    def __init__(self, cell, kind, x, y, w, l, ng=1):
-        # place the PCell
+    def __init__(self, cell, kind, x, y, w, l, ng=1, turn=False):
+        # make the PCell
+        # A turned device is rotated a quarter turn, so that its gate runs along x and its strips
+        # lie across its ends; (x, y) is then its active's lower left corner.
         pc = LY.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": ng})
+        turns = 1 if turn else 0
+        ab = db.DBox()
+        for a in rects(pc, ACTIV):
+            ab += db.DTrans(turns, False, 0, 0) * db.DBox(*a)
+        dx, dy = (g(x) - ab.left, g(y) - ab.bottom) if turn else (g(x), g(y))
+        tr = db.DTrans(turns, False, dx, dy)
+
+        # place it
         self.cell, self.x, self.y = cell, g(x), g(y)
-        cell.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(self.x, self.y)))
+        cell.insert(db.DCellInstArray(pc.cell_index(), tr))
 
         # read its geometry
-        act = rects(pc, ACTIV)
-        ab = (min(a[0] for a in act), min(a[1] for a in act), max(a[2] for a in act), max(a[3] for a in act))
-        self.sd = [(r[0] + self.x, r[1] + self.y, r[2] + self.x, r[3] + self.y)
-                   for r in rects(pc, MET[1]) if r[1] >= ab[1] - 1e-6 and r[3] <= ab[3] + 1e-6]
-        self.gates = [(r[0] + self.x, r[1] + self.y, r[2] + self.x, r[3] + self.y) for r in rects(pc, POLY)]
-        self.act = (ab[0] + self.x, ab[1] + self.y, ab[2] + self.x, ab[3] + self.y)
+        def put(r):
+            b = tr * db.DBox(*r)
+            return (b.left, b.bottom, b.right, b.top)
+        a = (ab.left + dx, ab.bottom + dy, ab.right + dx, ab.top + dy)
+        self.act = a
+        def inside(r):
+            e = 1e-6
+            return a[0] - e <= r[0] and r[2] <= a[2] + e and a[1] - e <= r[1] and r[3] <= a[3] + e
+        self.sd = sorted(r for r in (put(m) for m in rects(pc, MET[1])) if inside(r))
+        self.gates = sorted(put(r) for r in rects(pc, POLY))
         b = pc.dbbox()
-        self.bbox = (b.left + self.x, b.bottom + self.y, b.right + self.x, b.top + self.y)
+        self.bbox = put((b.left, b.bottom, b.right, b.top))
+
+    def sy(self, i):
+        s = self.sd[i]
+        return (s[1] + s[3]) / 2
 
     def sx(self, i):
         s = self.sd[i]

@@ -322,4 +322,8 @@ def draw_pair_region(top, x0, y0):
     tpin("VDDH", xr1, yvd)
     tpin("VSS", px0 + 0.39, ys)
     tpin("VSS", px1 - 0.39, ys)
+
+    # add LT on the well's right band, for the ready block
+    tv(lx1 - 0.5, LY0 - 1.5, 1, 3)
+    tpin("LT", lx1 - 0.5, LY0 - 1.5)
     return pins

@@ -12,6 +12,11 @@ PSD = LY.layer(14, 0)
 P = 1.3          # mirror unit pitch: 0.5 um active and the gate tab's contact and poly space
 UNIT = ("0.5u", "8u")
 
+# gate nets of XMH and XMSW
+# They are set here alone, and the planted fault hold_unwired makes both "VSS".
+CONTROL = {"HOLD": "HOLD", "RDYB": "RDYB"}
+X_VU = 1.3       # VU down the mirror column, Metal2, between the band and the sources
+
 # mirror column, bottom up
 # The ten pull-up units sit about the diode pair, the keeper's limiter next to its switch.
 ORDER = ["DUM", "MK1"] + ["MU"] * 5 + ["MD", "MD"] + ["MU"] * 5 + ["DUM"]
@@ -69,9 +74,14 @@ def _shift(cs):
     # wire the units' strips
     for kind, d, yt in units:
         ym = d.act[1] + 0.25
-        if kind != "MK1":                           # sources, and dummy drains, to the left band
-            box(cs, MET[1], xl_band, ym - 0.15, d.sd[0][2], ym + 0.15)
+        if kind == "MU":                            # sources onto VU
+            box(cs, MET[1], X_VU - 0.155, ym - 0.15, d.sd[0][2], ym + 0.15)
+            via(cs, X_VU, ym, 1, 2)
+        if kind == "MD":                            # sources onto DS, clear of VU
+            box(cs, MET[1], d.sd[0][0], ym - 0.155, d.sx(0) + 0.505, ym + 0.155)
+            via(cs, d.sx(0) + 0.35, ym, 1, 3)
         if kind == "DUM":                           # dummy gate to its source, drain to the right band
+            box(cs, MET[1], xl_band, ym - 0.15, d.sd[0][2], ym + 0.15)
             box(cs, MET[1], xl_band, ym - 0.15, d.sd[0][2], yt + 0.15)
             box(cs, MET[1], xl_band, yt - 0.15, tx + 0.15, yt + 0.15)
             box(cs, MET[1], d.sd[1][0], ym - 0.15, xr_band, ym + 0.15)
@@ -142,17 +152,92 @@ def _shift(cs):
     wire(cs, 2, 0.5, ygc, x_pb, ygc)
     via(cs, 0.5, ygc, 2, 3)
 
-    # place XMIN in its ring
+    # place XMIN and XMH in their ring
+    # XMH sits right of XMIN, its drain on X and its source on the right band; the ring leaves
+    # room for HOLD's via right of XMH's gate.
     rx0 = lx1 + 1.2
     mn = Dev(cs, "nmos", rx0 + 0.78 + 0.6, yr, "0.3u", "0.13u", 1)
+    mh = Dev(cs, "nmos", mn.act[2] + 0.5, yr, "0.15u", "0.13u", 1)
     ygn = mn.gate("top")
-    rx1, ry0, ry1 = mn.act[2] + 0.6 + 0.78, yr - 0.6 - 0.78, ygn + 0.15 + 0.5 + 0.78
+    ygh = mh.gate("top")
+    rx1, ry0, ry1 = mh.act[2] + 1.4, yr - 0.6 - 0.78, ygn + 0.15 + 0.5 + 0.78
     ring(cs, "p", rx0, ry0, rx1, ry1)
     box(cs, MET[1], rx0 + 0.5, yr, mn.sd[0][2], yr + 0.3)     # source to the VSS band
+    box(cs, MET[1], mh.sd[1][0], mh.sd[1][1], rx1 - 0.5, mh.sd[1][3])
     via(cs, mn.gx(0), ygn, 1, 2)
-    wire(cs, 2, x_x, ygi, mn.gx(0), ygn)                      # X to XMIN's gate
+    wire(cs, 2, x_x, ygi, mh.sx(0), ygn)                      # X to XMIN's gate and XMH's drain
+    wire(cs, 2, mh.sx(0), ygn, mh.sx(0), mh.sy(0))
+    via(cs, mh.sx(0), mh.sy(0), 1, 2)
     via(cs, mn.sx(1), yr + 0.15, 1, 3)
     wire(cs, 3, x_xo, yr + 0.15, mn.sx(1), yr + 0.15)         # XO on to XMIN's drain
+
+    # take XMH's gate out right as HOLD, or to the band
+    xh = mh.act[2] + 0.4
+    if CONTROL["HOLD"] == "VSS":
+        box(cs, MET[1], mh.gx(0) - 0.15, ygh - 0.15, rx1 - 0.5, ygh + 0.15)
+    else:
+        box(cs, MET[1], mh.gx(0) - 0.15, ygh - 0.15, xh + 0.15, ygh + 0.15)
+        via(cs, xh, ygh, 1, 2)
+        wire(cs, 2, xh, ygh, rx1 + 0.85, ygh)
+        via(cs, rx1 + 0.85, ygh, 2, 3)
+        pt["HOLD"] = (rx1 + 0.85, ygh)
+
+    # place XMSW and XMSD in a VDDL well of their own
+    # It sits right of the column's top, 2 um off its ring (NBL.b). XMSD is top-aligned with
+    # XMSW, so that their gate bars share one height.
+    vx0, vy1 = lx1 + 2.0, ly1
+    vy0 = vy1 - 6.42
+    switch = Dev(cs, "pmosHV", vx0 + 1.96, vy0 + 1.96, "2.5u", "0.5u", 1)
+    match = Dev(cs, "pmosHV", switch.act[2] + 0.6, switch.act[3] - 0.5, "0.5u", "0.5u", 1)
+    vx1 = match.act[2] + 1.96
+    ygw, ygd = switch.gate("top"), match.gate("top")
+    ring(cs, "n", vx0, vy0, vx1, vy1)
+    nwell(cs, vx0, vy0, vx1, vy1)
+    tgo(cs, vx0 + 1.27, vy0 + 1.27, vx1 - 1.27, vy1 - 1.27)
+
+    # cover both with one pSD
+    box(cs, PSD, switch.act[0] - 0.18, switch.act[1] - 0.4, match.act[2] + 0.18, switch.act[3] + 0.4)
+
+    # tie the sources and the ring
+    box(cs, MET[1], vx0 + 0.5, switch.act[1] + 0.2, switch.sd[0][2], switch.act[1] + 0.5)
+    box(cs, MET[1], match.sd[1][0], match.act[1], vx1 - 0.5, match.act[1] + 0.3)
+    box(cs, MET[1], lx1 - 0.5, vy0 + 2.5, vx0 + 0.5, vy0 + 3.5)       # to the column's ring
+    via(cs, vx0 + 3.0, vy0 + 0.5, 1, 3)
+    pt["VDDL"] = (vx0 + 3.0, vy0 + 0.5)
+
+    # run VU from the pull-up sources to XMSW's drain
+    # VU climbs between the band and the sources, crosses the top band on Metal2 and comes
+    # down left of XMSW, clear of its gate's via.
+    y_vu, x_in = ly1 - 0.8, vx0 + 1.6
+    wire(cs, 2, X_VU, units[2][1].act[1] + 0.25, X_VU, y_vu)
+    wire(cs, 2, X_VU, y_vu, x_in, y_vu)
+    wire(cs, 2, x_in, y_vu, x_in, switch.act[1] + 1.0)
+    wire(cs, 2, x_in, switch.act[1] + 1.0, switch.sx(1), switch.act[1] + 1.0)
+    via(cs, switch.sx(1), switch.act[1] + 1.0, 1, 2)
+
+    # run DS from the diode's sources to XMSD's drain
+    x_ds, y_ds = units[7][1].sx(0) + 0.35, ly1 - 0.3
+    wire(cs, 3, x_ds, units[7][1].act[1] + 0.25, x_ds, y_ds)
+    wire(cs, 3, x_ds, y_ds, match.sx(0), y_ds)
+    wire(cs, 3, match.sx(0), y_ds, match.sx(0), match.sy(0))
+    via(cs, match.sx(0), match.sy(0), 1, 3)
+
+    # tie XMSD's gate to VSS
+    # A Metal3 riser down the well's right band lands on the hv ring's top right corner.
+    xv, x_riser = match.act[2] - 0.12, vx1 - 0.38
+    box(cs, MET[1], match.gx(0) - 0.15, ygd - 0.15, xv + 0.15, ygd + 0.15)
+    via(cs, xv, ygd, 1, 3)
+    wire(cs, 3, xv, ygd, x_riser, ygd)
+    wire(cs, 3, x_riser, ygd, x_riser, hy1 - 0.39)
+    wire(cs, 3, x_riser, hy1 - 0.39, hx1 - 0.39, hy1 - 0.39)
+    via(cs, hx1 - 0.39, hy1 - 0.39, 1, 3)
+
+    # take XMSW's gate out as RDYB, or tie it to XMSD's
+    if CONTROL["RDYB"] == "VSS":
+        box(cs, MET[1], switch.gx(0) - 0.15, ygw - 0.15, match.gx(0) + 0.15, ygw + 0.15)
+    else:
+        via(cs, switch.gx(0), ygw, 1, 3)
+        pt["RDYB"] = (switch.gx(0), ygw)
 
     # tie XMIN's ring down
     box(cs, MET[1], rx1 - 0.64, hy1 - 0.5, rx1 - 0.14, ry0 + 0.5)
@@ -253,4 +338,8 @@ def draw_shift_region(top, x0, y0):
         via(top, x, y, 1, 3)
         pin(top, pins, net, x, y)
     pin(top, pins, "VSS", x0 + 0.5, y0 + s["y_vss"])   # the VSS rail's left end
+    pin(top, pins, "VDDL", x0 + s["VDDL"][0], y0 + s["VDDL"][1])   # XMSW's well, for the ready block
+    for net in ("HOLD", "RDYB"):
+        if net in s:
+            pin(top, pins, net, x0 + s[net][0], y0 + s[net][1])
     return pins

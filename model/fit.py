@@ -14,6 +14,9 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 VTHS = (1.0, 1.75, 2.5)
 VSM = 0.1e-3          # width of the decision's tanh (V)
 ROUT = 10e3           # output resistance (ohm)
+VRW = 2e-3            # width of the release's tanh (V)
+VRK = 0.05            # knee width of the release level's smooth maximum (V)
+RELEASES = {1.0: "vrel_1v0_v", 2.5: "vrel_2v5_v"}   # ready_level's figures by VTH (V)
 CARD = "card.inc"     # the card a model bench run writes in its folder
 
 
@@ -38,6 +41,38 @@ def card_hys(h_block):
     for _ in range(50):
         h = h_block + 2.0 * fold(h)
     return h
+
+
+def smooth_max(a, b, k=VRK):
+    """The model's release level: the larger of a and b, k wide at the knee."""
+    return 0.5 * (a + b + math.sqrt((a - b) ** 2 + k * k))
+
+
+def smooth_max_inverse(m, b, k=VRK):
+    """The a for which smooth_max(a, b) = m, with m above b."""
+    return m - k * k / (4.0 * (m - b))
+
+
+def release(vrel):
+    """vrb and vrh from the ready block's releases at VTH 1.0 and 2.5 V.
+
+    The pair's headroom sets the release at VTH 2.5 V, so vrh comes from it; the bias's start
+    sets it at VTH 1.0 V, so vrb comes from that one. Each is taken back through the smooth
+    maximum, which would otherwise lift the model's release by up to VRK/2, so that the model
+    releases at both block figures."""
+    lo, hi = vrel[1.0], vrel[2.5]
+
+    # check for a floor under the headroom line
+    if hi - lo < VRK / 2 or (lo - 1.0) - (hi - 2.5) < VRK / 2:
+        raise RuntimeError(f"ready releases {lo:.4f} V (VTH 1.0 V) and {hi:.4f} V (VTH 2.5 V)"
+                           " show no bias floor under the headroom line")
+
+    # solve both levels together
+    vrb, vrh = lo, hi - 2.5
+    for _ in range(50):
+        vrh = smooth_max_inverse(hi, vrb) - 2.5
+        vrb = smooth_max_inverse(lo, 1.0 + vrh)
+    return vrb, vrh
 
 
 def measure(run, idd, vdd):
@@ -66,10 +101,14 @@ def measure(run, idd, vdd):
     if sw != 1:
         raise RuntimeError("shift_tshift did not switch")
 
+    # VDDH at which the ready block releases, on the whole comparator
+    ready = run("benches/blocks/ready_level.sp", {}, "ready")
+    vrel = dict(zip(RELEASES, need(ready, list(RELEASES.values()), "ready_level")))
+
     ih0, ih1, il0, il1 = idd()
     return dict(i0=i0, rows=rows, pr=pr, pf=pf, xr=sor - sxr, xf=sof - sxf,
                 dr=(pr + sor - sxr) * 1e-6, df=(pf + sof - sxf) * 1e-6,
-                ih0=ih0, ih1=ih1, il0=il0, il1=il1)
+                vrel=vrel, ih0=ih0, ih1=ih1, il0=il0, il1=il1)
 
 
 def params(g):
@@ -82,6 +121,8 @@ def params(g):
     p.update(tau_r=g["dr"] / math.log(2), tau_f=g["df"] / math.log(2))
     p.update(ih0=g["ih0"] * 1e-6, ih1=g["ih1"] * 1e-6, il0=g["il0"] * 1e-6, il1=g["il1"] * 1e-6,
              rout=ROUT, vsm=VSM)
+    vrb, vrh = release(g["vrel"])
+    p.update(vrb=vrb, vrh=vrh, vrw=VRW, vrk=VRK)
     return p
 
 
@@ -98,6 +139,8 @@ def figures(g):
             ("delay_rise_us", 1e6 * g["dr"]), ("delay_fall_us", 1e6 * g["df"]),
             ("idd_vddh_lo_ua", g["ih0"]), ("idd_vddh_hi_ua", g["ih1"]),
             ("idd_vddl_lo_ua", g["il0"]), ("idd_vddl_hi_ua", g["il1"])]
+    out += [(name, g["vrel"][v]) for v, name in RELEASES.items()]
+    out += [("card_vrb_v", p["vrb"]), ("card_vrh_v", p["vrh"])]
     return out
 
 
@@ -113,6 +156,8 @@ def card(corner, g):
                  f" fall {g['df'] * 1e6:.3f} us = {g['pf']:.3f} + {g['xf']:.3f}")
     lines.append(f"*   idd VDDH {g['ih0']:.4f} / {g['ih1']:.4f} uA, VDDL {g['il0']:.4f} / {g['il1']:.4f} uA"
                  " (OUT low / high)")
+    lines.append(f"*   ready at VDDH {g['vrel'][1.0]:.4f} V (VTH 1.0 V), {g['vrel'][2.5]:.4f} V (VTH 2.5 V)"
+                 " (ready_level)")
     p = [f"{k}={v:.6e}" for k, v in params(g).items()]
     lines.append(f".model icefall_sense_{corner} icefall_sense_va")
     lines += [f"+ {' '.join(p[i:i + 4])}" for i in range(0, len(p), 4)]

@@ -73,3 +73,20 @@ def test_model_log_without_attempt_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(attempts.Unreadable, match="no spec"):
         attempts.count(tmp_path)
+
+
+def test_bench_of_several_decks_counts_each(tmp_path):
+    _folder(tmp_path)
+    _run(tmp_path, "power", "tt", "python3 tools/runbench.py benches/power.sp benches/power_slow.sp",
+         f"* runbench: power: attempt 2 of {N} finished (max step x0.9)\n"
+         f"* runbench: power_slow: attempt 1 of {N} finished (max step x1.0)\nfalse_high_us = 0\n")
+    assert attempts.count(tmp_path)["bench"] == {1: 3, 3: 1, 2: 2}
+
+
+def test_bench_of_several_decks_with_one_twice_fails(tmp_path):
+    _folder(tmp_path)
+    _run(tmp_path, "power", "tt", "python3 tools/runbench.py benches/power.sp benches/power_slow.sp",
+         f"* runbench: power: attempt 2 of {N} finished (max step x0.9)\n"
+         f"* runbench: power: attempt 1 of {N} finished (max step x1.0)\n")
+    with pytest.raises(attempts.Unreadable, match="one a deck expected"):
+        attempts.count(tmp_path)

@@ -64,3 +64,27 @@ def test_extracted_top_without_the_inner_net_fails(tmp_path):
     with pytest.raises(SystemExit, match="no net xs_x"):
         _deck(tmp_path, ".subckt icefall_sense VIN VTH OUT VDDH VDDL VSS\n"
                         "X0 VG VDDL XS_Y VSS sg13_hv_nmos w=0.6u l=0.6u\n.ends\n")
+
+
+def test_several_decks_add_and_take_the_largest():
+    results = [("power", [("false_high_us", 1.5), ("valid_us", 12.0), ("off_low_us", 4.0)]),
+               ("power_slow", [("false_high_us", 0.25), ("valid_us", 30.0)])]
+    out = runbench.combine(results, ["false_high_us"], ["valid_us"])
+    assert out == {"false_high_us": 1.75, "valid_us": 30.0, "off_low_us": 4.0}
+
+    # the same in the other order, so that the largest is not the last
+    out = runbench.combine(results[::-1], ["false_high_us"], ["valid_us"])
+    assert out["valid_us"] == 30.0 and out["false_high_us"] == 1.75
+
+
+def test_several_decks_refuse_a_figure_twice_or_none():
+    twice = [("a", [("off_low_us", 4.0)]), ("b", [("off_low_us", 3.0)])]
+    with pytest.raises(ValueError, match="two decks"):
+        runbench.combine(twice, [], [])
+    with pytest.raises(ValueError, match="no deck printed valid_us"):
+        runbench.combine([("a", [("false_high_us", 0.0)])], ["false_high_us"], ["valid_us"])
+
+
+def test_figures_of_a_log_skip_comments_and_garble():
+    log = "* copy 1: x = 3\nfalse_high_us = 0\nvalid_us = 1.5e1\nvalid_us = n/a\n"
+    assert runbench.figures(log) == [("false_high_us", 0.0), ("valid_us", 15.0)]

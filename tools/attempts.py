@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from runbench import ATTEMPTS  # noqa: E402
 
-BENCH = re.compile(r"^\* runbench: attempt (\d+) of (\d+) finished", re.M)
+BENCH = re.compile(r"^\* runbench: (?:([\w.-]+): )?attempt (\d+) of (\d+) finished", re.M)
 MODEL = re.compile(r"^\* modelbench: .*, attempt (\d+) \(", re.M)
 RUNNERS = {"tools/runbench.py": "bench", "tools/sweep.py": "bench", "tools/modelbench.py": "model"}
 
@@ -42,15 +42,20 @@ def attempts(log, kind):
     """The finishing attempts that one log records."""
     text = log.read_text(errors="replace")
 
-    # take runbench's one line, written for the runner's own attempts
+    # take runbench's one line, or one line a deck where it ran several, each written for the
+    # runner's own attempts
     if kind == "bench":
         found = BENCH.findall(text)
-        if len(found) != 1:
-            raise Unreadable(f"{log}: {len(found)} finished-attempt lines of runbench, 1 expected")
-        k, n = map(int, found[0])
-        if n != len(ATTEMPTS):
-            raise Unreadable(f"{log}: written for {n} attempts, the runner has {len(ATTEMPTS)}")
-        got = [k]
+        tags = [t for t, _, _ in found]
+        one = len(found) == 1 and not tags[0]
+        several = len(found) > 1 and all(tags) and len(set(tags)) == len(tags)
+        if not (one or several):
+            raise Unreadable(f"{log}: {len(found)} finished-attempt lines of runbench, 1 or one a deck expected")
+        got = []
+        for _, k, n in found:
+            if int(n) != len(ATTEMPTS):
+                raise Unreadable(f"{log}: written for {n} attempts, the runner has {len(ATTEMPTS)}")
+            got.append(int(k))
 
     # take each of modelbench's lines, one a simulation
     else:

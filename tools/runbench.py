@@ -6,18 +6,22 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spicerun import ROOT, STDCELL, spiceinit  # noqa: E402
 
 # Rerun a run that stops on 'timestep too small' with these, in order: (maximum-step factor,
 # extra .option line). The kit's PSP models stop so at random at a switching event, and no
-# tolerance is loosened to avoid it.
+# tolerance is loosened to avoid it. The last six came with the power decks, whose many rail
+# events stop more often.
 ATTEMPTS = [
     (1.0, None), (0.9, None), (0.8, None),
     (1.0, "reltol=1e-4"), (0.7, "reltol=1e-4"),
     (1.0, "method=trap"),
     (1.0, "rshunt=1e12"), (0.5, "rshunt=1e12 gmin=1e-11"),
+    (0.95, None), (0.85, None), (0.75, None), (0.6, None),
+    (0.9, "reltol=1e-4"), (0.6, "reltol=1e-4"),
 ]
 FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 ERR = re.compile(r"^(error\b|.*\berror:)|simulation interrupted|aborted", re.I)
@@ -120,7 +124,7 @@ class RunFailed(Exception):
     pass
 
 
-def simulate(d, text_for, deck="run.sp"):
+def simulate(d, text_for, deck="run.sp", tag=""):
     """Run text_for(f, extra) in folder d until an attempt finishes: (attempt, change, log)."""
     for k, (f, extra) in enumerate(ATTEMPTS, 1):
         how = f"max step x{f}" + (f", .option {extra}" if extra else "")
@@ -131,7 +135,7 @@ def simulate(d, text_for, deck="run.sp"):
 
         # go on to the next attempt on a stall, fail on any other error
         if STALL.search(log):
-            print(f"* runbench: attempt {k} stopped on 'timestep too small' ({how})", file=sys.stderr)
+            print(f"* runbench: {tag}attempt {k} stopped on 'timestep too small' ({how})", file=sys.stderr)
             continue
         bad = [l for l in log.splitlines() if ERR.search(l) and not FIG.match(l)]
         if p.returncode or bad:
@@ -147,10 +151,43 @@ def signoff_env():
     return pathlib.Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
 
 
+def combine(results, sums, maxes):
+    """Figures of several decks: each name in sums added and each in maxes the largest, over
+    the decks that print it; every other name from one deck only."""
+    out, seen = {}, {}
+    for deck, figs in results:
+        for name, value in figs:
+            if name in sums or name in maxes:
+                seen.setdefault(name, []).append(value)
+            elif name in out:
+                raise ValueError(f"{name} is printed by two decks")
+            else:
+                out[name] = value
+    for name in list(sums) + list(maxes):
+        if name not in seen:
+            raise ValueError(f"no deck printed {name}")
+        out[name] = sum(seen[name]) if name in sums else max(seen[name])
+    return out
+
+
+def figures(log):
+    """(name, value) of a log's figure lines, in order."""
+    return [(m.group(1), float(m.group(2))) for m in map(FIG.match, log.splitlines()) if m]
+
+
+def run_one(d, deck, header, netlist, tag=""):
+    """Run one deck through the attempts in d; returns (attempt line, log)."""
+    (d / ".spiceinit").write_text(spiceinit())
+    k, how, log = simulate(d, lambda f, extra: deck_text(deck, header, netlist, f, extra), tag=tag)
+    return f"* runbench: {tag}attempt {k} of {len(ATTEMPTS)} finished ({how})", log
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("deck", help="a plain ngspice deck, such as benches/idd.sp")
+    ap.add_argument("deck", nargs="+", help="plain ngspice decks, such as benches/idd.sp; several run at once")
     ap.add_argument("--post", help="a command run after the deck, whose figures follow the deck's")
+    ap.add_argument("--sum", default="", help="figures of several decks to add, with commas between")
+    ap.add_argument("--max", default="", help="figures of several decks of which to take the largest")
     a = ap.parse_args()
 
     # take the corner and the comparator that signoff gives
@@ -159,30 +196,61 @@ def main():
     except KeyError as e:
         print(f"runbench: {e.args[0]} is not set (run through signoff)", file=sys.stderr)
         return 2
+    decks = [ROOT / x for x in a.deck]
 
-    # run the deck through the attempts
-    deck = ROOT / a.deck
-    (d / ".spiceinit").write_text(spiceinit())
+    # run one deck in the run folder
+    if len(decks) == 1:
+        try:
+            line, log = run_one(d, decks[0], header, netlist)
+        except RunFailed as e:
+            print(f"runbench: {e}", file=sys.stderr)
+            return 1
+        figs = [l for l in log.splitlines() if FIG.match(l)]
+        if not figs and not a.post:
+            print("runbench: the deck printed no figure", file=sys.stderr)
+            return 1
+        print(line)
+        if figs:
+            print("\n".join(figs))
+        sys.stdout.flush()
+
+        # run the post command, whose exit status is the bench's
+        if a.post:
+            q = subprocess.run(a.post, shell=True, cwd=ROOT)
+            return q.returncode
+        return 0
+
+    # run several decks at once, each in a folder of its own, and combine their figures
+    if a.post:
+        print("runbench: --post takes one deck", file=sys.stderr)
+        return 2
+    sums = [x for x in a.sum.split(",") if x]
+    maxes = [x for x in a.max.split(",") if x]
+    for deck in decks:
+        (d / deck.stem).mkdir(exist_ok=True)
+    print(f"runbench: {len(decks)} decks at once", file=sys.stderr, flush=True)
+    with ThreadPoolExecutor(len(decks)) as ex:
+        jobs = [ex.submit(run_one, d / deck.stem, deck, header, netlist, f"{deck.stem}: ") for deck in decks]
+        try:
+            done = [j.result() for j in jobs]
+        except RunFailed as e:
+            print(f"runbench: {e}", file=sys.stderr)
+            return 1
+    results = []
+    for deck, (line, log) in zip(decks, done):
+        figs = figures(log)
+        if not figs:
+            print(f"runbench: {deck.name} printed no figure", file=sys.stderr)
+            return 1
+        print(line)
+        print("\n".join(f"* {deck.stem}: {n} = {v:g}" for n, v in figs))
+        results.append((deck.stem, figs))
     try:
-        k, how, log = simulate(d, lambda f, extra: deck_text(deck, header, netlist, f, extra))
-    except RunFailed as e:
+        out = combine(results, sums, maxes)
+    except ValueError as e:
         print(f"runbench: {e}", file=sys.stderr)
         return 1
-
-    # print the attempt and the deck's figures
-    figs = [l for l in log.splitlines() if FIG.match(l)]
-    if not figs and not a.post:
-        print("runbench: the deck printed no figure", file=sys.stderr)
-        return 1
-    print(f"* runbench: attempt {k} of {len(ATTEMPTS)} finished ({how})")
-    if figs:
-        print("\n".join(figs))
-    sys.stdout.flush()
-
-    # run the post command, whose exit status is the bench's
-    if a.post:
-        q = subprocess.run(a.post, shell=True, cwd=ROOT)
-        return q.returncode
+    print("\n".join(f"{n} = {v:.6g}" for n, v in out.items()))
     return 0
 
 

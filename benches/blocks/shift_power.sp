@@ -22,24 +22,24 @@ BSB VGB 0 I = {koff*i0}*v(RB)*(1-exp(-v(VGB)/0.05))
 BSC VGC 0 I = {i0}*v(RC)*v(RB)*(1-exp(-v(VGC)/0.05))
 
 * copy A, sink on
-XSA VDDL 0 VGA NB XOA icefall_shift
+XSA VDDL 0 VGA NB 0 XOA PBA icefall_shift
 XOA VDDL 0 XOA OUTA icefall_out
 XLA LA OUTA VDDLD 0 sg13g2_inv_1
 
 * copy B, sink off
-XSB VDDL 0 VGB NB XOB icefall_shift
+XSB VDDL 0 VGB NB 0 XOB PBB icefall_shift
 XOB VDDL 0 XOB OUTB icefall_out
 XLB LB OUTB VDDLD 0 sg13g2_inv_1
 
 * copy C, sink off then on
-XSC VDDL 0 VGC NB XOC icefall_shift
+XSC VDDL 0 VGC NB 0 XOC PBC icefall_shift
 XOC VDDL 0 XOC OUTC icefall_out
 XLC LC OUTC VDDLD 0 sg13g2_inv_1
 
 .control
 set wr_singlescale
 save v(VDDL) v(NB) v(VGA) v(VGB) v(VGC) v(XOA) v(XOB) v(XOC) v(OUTA) v(OUTB) v(OUTC)
-+ v(xsa.x) v(xsb.x) v(xsc.x) v(xsa.pb) v(xsb.pb) v(xsc.pb) v(xsa.k) v(xsb.k) v(xsc.k)
++ v(xsa.x) v(xsb.x) v(xsc.x) v(pba) v(pbb) v(pbc) v(xsa.k) v(xsb.k) v(xsc.k)
 + v(xsa.n1) v(xsa.n5)
 tran 5n 220u 0 50n
 let vl = v(vddl)[length(v(vddl))-1]
@@ -72,9 +72,9 @@ let t_restart_us = (tc - 140u)*1e6
 * The largest difference between any two lv nodes, VDDL and VSS at each time point bounds
 * every lv terminal pair of the three copies.
 let nmax = max(max(max(v(xsa.x),v(xsb.x)),max(v(xsc.x),v(xoa))),max(max(v(xob),v(xoc)),max(v(outa),max(v(outb),v(outc)))))
-let nmax = max(nmax, max(max(v(xsa.pb),v(xsb.pb)),max(v(xsc.pb),max(v(xsa.k),max(v(xsb.k),v(xsc.k))))))
+let nmax = max(nmax, max(max(v(pba),v(pbb)),max(v(pbc),max(v(xsa.k),max(v(xsb.k),v(xsc.k))))))
 let nmin = min(min(min(v(xsa.x),v(xsb.x)),min(v(xsc.x),v(xoa))),min(min(v(xob),v(xoc)),min(v(outa),min(v(outb),v(outc)))))
-let nmin = min(nmin, min(min(v(xsa.pb),v(xsb.pb)),min(v(xsc.pb),min(v(xsa.k),min(v(xsb.k),v(xsc.k))))))
+let nmin = min(nmin, min(min(v(pba),v(pbb)),min(v(pbc),min(v(xsa.k),min(v(xsb.k),v(xsc.k))))))
 let zero = 0*v(vddl)
 let lvmax = max(nmax, max(v(vddl), zero))
 let lvmin = min(nmin, min(v(vddl), zero))

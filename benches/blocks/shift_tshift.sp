@@ -21,14 +21,14 @@ VSK SK 0 PWL(0 0 5u {koff*i0*1e9} {t1} {koff*i0*1e9} {t1+100n} {kon*i0*1e9}
 + {t2} {kon*i0*1e9} {t2+100n} {koff*i0*1e9})
 BSK VG 0 I = v(SK)*1e-9*(1-exp(-v(VG)/0.05))
 
-* shift, out and a standard-cell load
-XS VDDL 0 VG NB XO icefall_shift
+* shift, ready (HOLD and RDYB low), out and a standard-cell load
+XS VDDL 0 VG NB 0 XO PB icefall_shift
 XO VDDL 0 XO OUT icefall_out
 XL LOADY OUT VDDLD 0 sg13g2_inv_1
 
 .control
 set wr_singlescale
-save v(VG) v(XO) v(OUT) v(SK) v(VDDL) i(VDDL) v(xs.x) v(xs.pb) v(xs.k)
+save v(VG) v(XO) v(OUT) v(SK) v(VDDL) i(VDDL) v(xs.x) v(pb) v(xs.k)
 + @n.xs.xmu1.nsg13_lv_pmos[ids] @n.xs.xmu2.nsg13_lv_pmos[ids] @n.xs.xmu3.nsg13_lv_pmos[ids]
 + @n.xs.xmu4.nsg13_lv_pmos[ids] @n.xs.xmu5.nsg13_lv_pmos[ids] @n.xs.xmu6.nsg13_lv_pmos[ids]
 + @n.xs.xmu7.nsg13_lv_pmos[ids] @n.xs.xmu8.nsg13_lv_pmos[ids] @n.xs.xmu9.nsg13_lv_pmos[ids] @n.xs.xmu10.nsg13_lv_pmos[ids] @n.xs.xmks.nsg13_lv_pmos[ids]
@@ -145,6 +145,6 @@ print win_on
 print win_off
 print iddl_xhigh_na
 print iddl_xlow_na
-wrdata tshift_wave.txt v(xs.x) v(vg) v(xo) v(out) v(xs.pb) ipu ikp isk
+wrdata tshift_wave.txt v(xs.x) v(vg) v(xo) v(out) v(pb) ipu ikp isk
 .endc
 .end

@@ -253,3 +253,49 @@ The figures in this section come from the runs of 2026-12-24 that each item name
     3db1652 took 10 min 43 s, with the flow still last; the reorder came after it. CI on a clean
     clone of 87e6723 took 10 min 52 s in all, and the flow still ended the run about half a minute
     after the last other bench.
+
+## Power states (icefall_ready and the hold in icefall_shift)
+
+The figures in this section come from scratch runs of 2026-12-24 on the schematic, through
+tools/spicerun.py and `signoff sim --schematic`, on the design as it then stood. Their logs were
+not kept.
+
+39. **The first hold came too late on a fast VDDH fall.** With VDDH falling from 3.0 V to 0 in
+    10 us at ss_cold, the copy at VTH 2.5 V with VIN 60 mV below read high for 1.1 to 3 us. The
+    replica lost its headroom about 2 us before the pair did, but its mirror node RC, on 2u/2u
+    units, decayed only through its own diode, and HOLD rose at a few nA into about 20 fF of
+    shield gate. Fix: the mirror on 0.5u/2u units with a bleed of half the replica current, a
+    0.5u/0.6u shield, a first inverter with its threshold near 0.35 V, and 1.5 pull-up units
+    while ready. The fast power deck then read no false high at any corner. Two pull-up units
+    would have been faster but took 12 nA from VDDL at ff_hot against the 10 nA budget.
+40. **Thin-oxide inverters on the ready edges stopped the kit's models far more often.** On a
+    190 us cut of the power deck at tt, run at twelve maximum steps, 7 or 8 of 12 runs stopped on
+    'timestep too small' with thin-oxide inverters from HOLD to RDYB, against 2 of 12 for the
+    design before the ready block and 4 of 12 with thick-oxide inverters. It is the gate-current
+    term of item 21 again, now on the new lv gates that the slow HOLD and RDYB edges drive. Fix:
+    RDYB and RDY come from thick-oxide inverters. The first inverter stays thin-oxide, since it
+    must work from low VDDL. The runner's order of attempts grew from 8 to 14, with six more
+    maximum-step and reltol settings after the first eight.
+41. **OUT rose while VDDL came up after VDDH.** With VDDH up and VDDL ramping in 1 ms, OUT
+    followed VDDL between about 0.55 and 0.65 V (tt and ss_cold). The lv pull-up works from about
+    0.4 V, the shield (an hv NMOS with its gate at VDDL) only from about 0.7 V, and the
+    thick-oxide logic could not drive RDYB yet. Fix: I_pu's switch XMSW is a thick-oxide PMOS,
+    which stays off until VDDL is past the shield's threshold, with a matched always-on device
+    XMSD in the diode's source so that I_pu keeps its ratio, and the hold NMOS XMH takes its gate
+    from HOLD itself, which the PB mirror pulls up while PB is still low.
+42. **The replica's margin grew with temperature.** With the replica input at 8u/2u and its
+    load at 0.5u/8u, the ready block at VTH 2.5 V released at VDDH 2.99 V on ff at 70 C, so the
+    hysteresis_range row's run at ff, 3.0 V, 70 C had 12 mV to spare; at ss_cold it released at
+    2.84 V. The density terms of the margin grow as n·UT. Fix: the replica input at 4u/2u and its
+    load at 1u/4u. The pair then has 0.07 to 0.12 V of headroom at the release (slow VDDH ramps,
+    VTH 2.5 V, five process and temperature points), and the release is 2.77 V at ss_cold.
+43. **The startup deck's first time point failed with the ready block.** With VDDL on at t = 0
+    and the transient started from the forced conditions (uic), every one of the 14 attempts
+    failed at the initial time point at tt and ss_cold. Starting from an operating point instead
+    moved valid_us from about 11 to 34 us, since the mirror's PB then starts near VDDL. Fix: VDDL
+    and the dip copy's VDDL rise in 1 us from t = 0, which the row still reads as VDDL up before
+    VDDH (VDDH is at 0.33 V by then).
+44. **OUT sits at mid-rail while VDDL is near 0.5 V.** In every rail order OUT rose to about
+    half of VDDL while VDDL passed 0.45 to 0.55 V, where neither the thin-oxide inverters nor
+    the standard cell that OUT drives switch cleanly. The power decks count a false high only
+    while VDDL is above 0.6 V, half its nominal value.
