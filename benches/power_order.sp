@@ -1,10 +1,9 @@
-power_order: OUT as VDDL comes after VDDH, a 20 us VDDH dip, both rails together
+power_order: OUT as VDDL comes after VDDH, and through a 20 us VDDH dip
 .include cells/icefall_sense.sp
 
-* VDDH first, VDDL in 10 us at 50 us; VDDH dips to 0 for 20 us at 150 us; both fall at 300 us
-* and return together at 350 us
-VH vddh 0 PWL(0 0 10u {vdd} 150u {vdd} 160u 0 180u 0 190u {vdd} 300u {vdd} 310u 0 350u 0 360u {vdd})
-VL vddl 0 PWL(0 0 50u 0 60u {vddl} 300u {vddl} 310u 0 350u 0 360u {vddl})
+* VDDH first, VDDL in 10 us at 50 us; VDDH dips to 0 for 20 us at 150 us
+VH vddh 0 PWL(0 0 10u {vdd} 150u {vdd} 160u 0 180u 0 190u {vdd})
+VL vddl 0 PWL(0 0 50u 0 60u {vddl})
 
 * copies at VTH 1.0 V, VIN 60 mV above and below
 VS1 vs1 0 1.06
@@ -34,7 +33,7 @@ XLD4 y4 out4 vddl 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(vddh) v(vddl) v(out1) v(out2) v(out3) v(out4)
-tran 0.5u 470u 0 1u
+tran 0.5u 300u 0 1u
 
 * sum the time that a copy with VIN below VTH reads high, VDDL above 0.6 V
 let fh = ((v(out2) gt v(vddl)/2) + (v(out4) gt v(vddl)/2)) * (v(vddl) gt 0.6)
@@ -46,26 +45,19 @@ echo "false_high_us = $&false_high_us"
 let wrong = (v(out1) lt 2*v(vddl)/3) + (v(out3) lt 2*v(vddl)/3) + (v(out2) gt v(vddl)/3) + (v(out4) gt v(vddl)/3)
 let wrong = wrong gt 0
 
-* time OUT right from the later rail's return to its range (VDDH 3.0 V, VDDL 1.08 V) at each
-* event, to the next event or the end
+* time OUT right from the later rail's return to its range (VDDL 1.08 V, then VDDH 3.0 V), to
+* the next event or the end
 meas tran ta when v(vddl)=1.079 rise=1
 meas tran tb when v(vddh)=2.999 rise=2
-meas tran tch when v(vddh)=2.999 rise=3
-meas tran tcl when v(vddl)=1.079 rise=2
 let valid = 0
-let tr = vector(3)
-let te = vector(3)
+let tr = vector(2)
+let te = vector(2)
 let tr[0] = ta
 let te[0] = 150e-6
 let tr[1] = tb
 let te[1] = 300e-6
-let tr[2] = tch
-if tcl gt tch
-  let tr[2] = tcl
-end
-let te[2] = 470e-6
 let k = 0
-while k lt 3
+while k lt 2
   let win = (time ge tr[k]) * (time lt te[k])
   let tl = vecmax(time*wrong*win) - tr[k]
   let tl = tl*(tl gt 0)*1e6

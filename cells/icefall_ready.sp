@@ -47,10 +47,11 @@ XI1N RN HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XI1P RN HOLD VDDL VDDL sg13_lv_pmos w=0.15u l=1u
 
 * release delay: D set at once while not ready, then let down by an NB sink into XCD, about
-* 5 us at ff_hot and 10 us at ss_cold, so that PB and the gain stage settle before X is let go
+* 5 us at ff_hot and 10 us at ss_cold, so that PB and the gain stage settle before X is let go;
+* XCD goes to VDDL, so D also starts high when VDDL comes up with PB still charged
 XDP D RN VDDL VDDL sg13_lv_pmos w=0.15u l=0.5u
 XDS D NB VSS VSS sg13_hv_nmos w=1u l=8u
-XCD VDDL D VDDL VDDL sg13_hv_pmos w=3u l=3u
+XCD VDDL D cap_cmim w=4.5u l=4.5u
 
 * RDY and RDYB, thick oxide, since thin-oxide gates on these edges stop the kit's models
 * far more often (doc/failures.md)
