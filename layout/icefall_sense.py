@@ -60,7 +60,7 @@ def draw():
     progress("pair region drawn")
     s = draw_shift_region(top, 58.0, 65.2)
     progress("shift region drawn")
-    r = draw_ready_region(top, 73.9, 8.0)       # right of the bias region, under the shift's end
+    r = draw_ready_region(top, 73.9, -0.59)     # right of the bias region, under the shift's end
     progress("ready region drawn")
 
     # route TAIL and PBS
@@ -107,11 +107,11 @@ def draw():
     zroute(top, p["VTH"][0], r["VTH"][0], 57.65, True)
     zroute(top, b["SPB"][0], r["PB"][0], 76.0, True)
 
-    # route HOLD, RDYB and VDDL up to the shift region
-    # The fault hold_unwired leaves the shift without HOLD and RDYB pins, and so unrouted.
-    for net, mid in (("HOLD", 82.0), ("RDYB", 81.0)):
-        if net in s:
-            zroute(top, r[net][0], s[net][0], mid, True)
+    # route RDYB and VDDL up to the shift region
+    # RDYB goes to XMSW's gate and to XMH's. The fault hold_unwired leaves the shift without
+    # RDYB pins, and so unrouted.
+    for end, mid in zip(s.get("RDYB", []), (81.0, 82.0)):
+        zroute(top, r["RDYB"][0], end, mid, True)
     zroute(top, r["VDDL"][0], s["VDDL"][2], 83.1, True)
 
     # label the ports

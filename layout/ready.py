@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
 """Ready region of the icefall-sense layout."""
 
-from kit import LY, MET, POLY, CONT, box, wire, via, Dev, ring, tgo, nwell, pin, place
+from kit import LY, MET, POLY, CONT, box, wire, via, Dev, ring, tgo, nwell, pin, place, db
 
 PSD = LY.layer(14, 0)
-W = 9.7          # column width: XRT, XRB and the sink stack side by side in the sink ring
+TM1, TV1 = LY.layer(126, 0), LY.layer(125, 0)
+W = 13.0         # column width: XRN and XRW turned side by side, with room for the risers
 GAP = 0.8        # ptap ring to ntap ring: NWell 0.24 (NW.f) and nBuLay 0.5 (NBL.f) past it
 WELL_GAP = 3.68  # LT well to VDDL well: nBuLay 3.2 apart (NBL.c), 0.24 past each ring
-TIE_GAP = 0.4    # VDDL ring to VDDL ring: their nBuLay and NWell overlap, their contacts stay apart
 
-# column x positions, in the cell
-X_RH = 8.9       # RH up the right side, Metal3
-X_RC = 8.3       # RC from the sink ring to the LT ring, Metal2
-X_HOLD = 8.3     # HOLD up the upper rings, Metal2, above RC's end
-X_U2 = 2.99      # U2 from XU2S's drain down to XU2's source, Metal2
+# riser x positions, in the cell
+X_RS = 2.6       # RS from XRT's drain up to XRN's sources, Metal2
+X_D = 4.43       # D from XDS's drain up to the inverters, Metal3
+X_LT = 9.2       # LT from XRW's drain up to the LT ring, Metal2
+X_RC = 10.6      # RC from XRB's drain up to XRC's drain, Metal2
+X_RN = 10.9      # RN from XI1N down to the VDDL ring's gates, Metal2
+X_HOLD = 11.4    # HOLD from XRSH up to XI1N, Metal2
+X_VDDL = 12.15   # VDDL from the VDDL ring down to XRSH's gate, Metal3
 
 
 def tab(cell, x_edge, y, side):
@@ -27,26 +30,38 @@ def tab(cell, x_edge, y, side):
     return xc
 
 
-def bar(cell, x0, x1, y):
-    """Contacted poly bar over gates from x0 to x1, its Metal1 centred at y."""
-    box(cell, POLY, x0, y - 0.3, x1, y + 0.15)
-    for x in (x0 + 0.25, x1 - 0.25):
-        box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box(cell, MET[1], x0 + 0.1, y - 0.15, x1 - 0.1, y + 0.15)
+def mim(cell, x, y, size, island):
+    """cmim of size um at (x, y), its TopMetal1 plate taken to a Metal5 island stacked to Metal1."""
+    # place the capacitor
+    # Its bottom plate is the PCell's Metal5, 0.6 um past the MIM (MIM.c).
+    pc = LY.create_cell("cmim", "SG13_dev", {"w": f"{size}u", "l": f"{size}u"})
+    cell.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(x, y)))
+
+    # run TopMetal1 from the plate's middle to the island
+    # TopMetal1 is 1.64 um wide (TM1.a) and covers TopVia1 by 0.42 um (TV1.d).
+    xi, yi = island
+    xm, ym = x + size / 2, y + size / 2
+    box(cell, TM1, min(xi, xm) - 0.82, min(yi, ym) - 0.82, max(xi, xm) + 0.82, max(yi, ym) + 0.82)
+
+    # drop the island to Metal1
+    via(cell, xi, yi, 1, 5)
+    box(cell, MET[5], xi - 0.5, yi - 0.5, xi + 0.5, yi + 0.5)
+    box(cell, TV1, xi - 0.21, yi - 0.21, xi + 0.21, yi + 0.21)
 
 
 def _sinks(cr, pt):
-    """Sink ring: XRT, XRB, XRS1-4, XRD, XRN and XRW; returns its height."""
-    # place XRT and XRB, turned, on one NB gate
-    # Their active gap (0.3 um) is under the two poly end caps, so the gate is one shape.
+    """Sink ring: XRT, XDS and XRB on NB, the RC stack, XRSH, then XRN and XRW; returns its top."""
+    # place XRT, XDS and XRB, turned, on one NB gate
+    # Their active gaps (0.3 um) are under the poly end caps, so the gate is one shape.
     rt = Dev(cr, "nmosHV", 1.63, 1.63, "2u", "8u", 1, turn=True)
-    rb = Dev(cr, "nmosHV", rt.act[2] + 0.3, 1.63, "1u", "8u", 1, turn=True)
+    ds = Dev(cr, "nmosHV", rt.act[2] + 0.3, 1.63, "1u", "8u", 1, turn=True)
+    rb = Dev(cr, "nmosHV", ds.act[2] + 0.3, 1.63, "0.5u", "8u", 1, turn=True)
     pt["NB"] = (tab(cr, rt.act[0], 5.8, "left"), 5.8)
 
     # place the sink stack
-    # XRS1 to XRS4, then XRD, one RC gate down the stack.
-    stack = [Dev(cr, "nmosHV", rb.act[2] + 0.3, 1.63 + 0.8 * i, "0.5u", "2u", 1) for i in range(5)]
-    rd = stack[4]
+    # XRS1 to XRS3, then XRD, one RC gate up the stack.
+    stack = [Dev(cr, "nmosHV", rb.act[2] + 0.3, 1.63 + 1.3 * i, "1u", "2u", 1) for i in range(4)]
+    rd = stack[3]
     yrc = rd.gate("top")
     box(cr, MET[1], rd.gx(0) - 0.15, yrc - 0.15, rd.sd[1][2], yrc + 0.15)
     box(cr, MET[1], *rd.sd[1][:2], rd.sd[1][2], yrc + 0.15)             # XRD's drain to its gate
@@ -57,58 +72,74 @@ def _sinks(cr, pt):
     box(cr, MET[1], rt.act[0], rt.sd[0][1], left[2], rt.sd[0][3])
     box(cr, MET[1], 1.8, 0.4, 2.1, rt.sd[0][3])
 
-    # take RH up the right side
+    # join RH on the stack's right strips
     right = stack[0].sd[1]
-    box(cr, MET[1], right[0], right[1], right[2], stack[3].sd[1][3])
-    via(cr, stack[0].sx(1), 2.4, 1, 3)
-    wire(cr, 3, stack[0].sx(1), 2.4, X_RH, 2.4)
+    box(cr, MET[1], right[0], right[1], right[2], stack[2].sd[1][3])
 
-    # place XRN and XRW side by side on one VTH bar
-    # RD is XRN's right strip and XRW's left, which face each other.
-    rn = Dev(cr, "nmosHV", 1.63, rt.act[3] + 0.8, "4u", "2u", 1)
-    rw = Dev(cr, "nmosHV", rn.act[2] + 0.6, rn.act[1], "4u", "2u", 1)
-    yvth = rn.gate("top")
-    rw.gate("top")
-    box(cr, POLY, rn.gx(0), yvth - 0.3, rw.gx(0), yvth + 0.15)
-    box(cr, MET[1], rn.gx(0), yvth - 0.15, rw.gx(0), yvth + 0.15)
-    via(cr, rn.gx(0), yvth, 1, 3)
-    pt["VTH"] = (rn.gx(0), yvth)
+    # place XRSH right of the stack
+    # RH comes on Metal3 to its left strip, HOLD leaves its right one, its gate is VDDL.
+    sh = Dev(cr, "nmosHV", right[2] + 0.66, 8.0, "0.5u", "0.6u", 1)
+    ygs = sh.gate("top")
+    via(cr, stack[0].sx(1), 2.4, 1, 3)
+    wire(cr, 3, stack[0].sx(1), 2.4, sh.sx(0), 2.4)
+    wire(cr, 3, sh.sx(0), 2.4, sh.sx(0), sh.sy(0))
+    via(cr, sh.sx(0), sh.sy(0), 1, 3)
+    via(cr, sh.sx(1), sh.sy(1), 1, 2)
+    wire(cr, 2, sh.sx(1), sh.sy(1), X_HOLD, sh.sy(1))
+    via(cr, sh.gx(0), ygs, 1, 3)
+    wire(cr, 3, sh.gx(0), ygs, X_VDDL, ygs)
+    pt.update(yhold=sh.sy(1), yvddl=ygs)
+
+    # take RC from XRB's drain to the stack's gate and right
+    yc = rb.sy(1)
+    via(cr, rb.sx(1), yc, 1, 2)
+    wire(cr, 2, rb.sx(1), yc, X_RC, yc)
+    via(cr, 7.9, yrc, 1, 2)
+    wire(cr, 2, 7.9, yrc, 7.9, yc)
+
+    # take D up from XDS's drain
+    via(cr, X_D, ds.sy(1), 1, 3)
+    pt["yd"] = ds.sy(1)
+
+    # place XRN and XRW, turned, side by side on two VTH fingers
+    # Their outer strips are RD; the middle ones are RS (XRN) and LT (XRW).
+    rn = Dev(cr, "nmosHV", 1.63, rt.act[3] + 0.8, "8u", "2u", 2, turn=True)
+    rw = Dev(cr, "nmosHV", rn.act[2] + 0.3, rn.act[1], "8u", "2u", 2, turn=True)
+    ys = [(gt[1] + gt[3]) / 2 for gt in rn.gates]
+    xv = tab(cr, rn.act[0], ys[0], "left")
+    tab(cr, rn.act[0], ys[1], "left")
+    box(cr, MET[1], xv - 0.15, ys[0], xv + 0.15, ys[1])
+    pt["VTH"] = (xv, ys[0])
+    via(cr, *pt["VTH"], 1, 3)
+
+    # join RD across both and take it up
+    xd = (rn.act[2] + rw.act[0]) / 2
+    for i in (0, 2):
+        box(cr, MET[1], rn.act[0], rn.sd[i][1], rw.act[2], rn.sd[i][3])
+        via(cr, xd, rn.sy(i), 1, 2)
 
     # join RS
-    box(cr, MET[1], rn.sd[0][0], rt.sd[1][1], rn.sd[0][2], rn.act[1] + 0.1)
-
-    # join RD and take it up
-    xd, yd = (rn.sx(1) + rw.sx(0)) / 2, (rn.act[1] + rn.act[3]) / 2
-    via(cr, rn.sx(1), yd, 1, 2)
-    via(cr, rw.sx(0), yd, 1, 2)
-    wire(cr, 2, rn.sx(1), yd, rw.sx(0), yd, w=0.29)
+    via(cr, X_RS, rt.sy(1), 1, 2)
+    via(cr, X_RS, rn.sy(1), 1, 2)
+    wire(cr, 2, X_RS, rt.sy(1), X_RS, rn.sy(1))
 
     # take LT up from XRW
-    xlt, ylt = rw.sx(1), rw.act[3] - 0.4
-    via(cr, xlt, ylt, 1, 2)
-
-    # take RC to the stack's gate and up
-    yc = rt.sd[1][1] + 0.08
-    xc = (rb.act[0] + rb.act[2]) / 2
-    via(cr, xc, yc, 1, 2)
-    wire(cr, 2, xc, yc, X_RC, yc)
-    via(cr, rd.sd[1][0] - 0.4, yrc, 1, 2)
-    wire(cr, 2, rd.sd[1][0] - 0.4, yrc, X_RC, yrc)
+    via(cr, X_LT, rw.sy(1), 1, 2)
 
     # ring them
-    height = rw.act[3] + 1.63
-    ring(cr, "p", 0, 0, W, height)
-    tgo(cr, 1.05, 1.05, W - 1.05, height - 1.05)
-    pt.update(xd=xd, yd=yd, xlt=xlt, ylt=ylt, yrc=yrc)
-    return height
+    top = rn.act[3] + 1.63
+    ring(cr, "p", 0, 0, W, top)
+    tgo(cr, 1.05, 1.05, W - 1.05, top - 1.05)
+    pt.update(xd=xd, yrd=rn.sy(0), ylt=rw.sy(1), yrc=yc)
+    return top
 
 
 def _lt(cr, pt, y0):
-    """LT ring: XRP and XRC, turned, on one RD gate; returns its top."""
+    """LT ring: XRP and XRC, turned, on one RD gate, under XCF; returns its top."""
     # place XRP and XRC
     # XRP sits on the RD riser, XRC beside it.
-    rp = Dev(cr, "pmosHV", pt["xd"] - 0.5, y0 + 1.96, "1u", "4u", 1, turn=True)
-    rc = Dev(cr, "pmosHV", rp.act[2] + 0.3, y0 + 1.96, "1u", "4u", 1, turn=True)
+    rp = Dev(cr, "pmosHV", pt["xd"] - 0.25, y0 + 1.96, "0.5u", "4u", 1, turn=True)
+    rc = Dev(cr, "pmosHV", rp.act[2] + 0.3, y0 + 1.96, "0.5u", "4u", 1, turn=True)
     top = rp.act[3] + 1.96
 
     # tie XRP's gate to its drain
@@ -120,18 +151,17 @@ def _lt(cr, pt, y0):
     # land RD and RC
     yb = rp.sy(0)
     via(cr, rp.sx(0), yb, 1, 2)
-    wire(cr, 2, pt["xd"], pt["yd"], pt["xd"], yb)
-    xc = (rc.act[0] + rc.act[2]) / 2
-    via(cr, xc, yb, 1, 2)
-    wire(cr, 2, xc, yb, X_RC, yb)
+    wire(cr, 2, pt["xd"], pt["yrd"], pt["xd"], yb)
+    via(cr, rc.sx(0), yb, 1, 2)
+    wire(cr, 2, rc.sx(0), yb, X_RC, yb)
     wire(cr, 2, X_RC, pt["yrc"], X_RC, yb)
 
     # tie the sources to the ring's top band
     box(cr, MET[1], rp.act[0], rp.sd[1][1], rc.act[2], top - 0.9)
 
     # land LT from XRW
-    via(cr, pt["xlt"], y0 + 0.5, 1, 2)
-    wire(cr, 2, pt["xlt"], pt["ylt"], pt["xlt"], y0 + 0.5)
+    via(cr, X_LT, y0 + 0.5, 1, 2)
+    wire(cr, 2, X_LT, pt["ylt"], X_LT, y0 + 0.5)
 
     # ring the well
     ring(cr, "n", 0, y0, W, top)
@@ -139,179 +169,175 @@ def _lt(cr, pt, y0):
     tgo(cr, 1.27, y0 + 1.27, W - 1.27, top - 1.27)
     via(cr, 0.5, (y0 + top) / 2, 1, 3)
     pt["LT"] = (0.5, (y0 + top) / 2)
+
+    # place XCF over the ring
+    # Its Metal5 bottom plate is RC, stacked up from the riser; its top plate, the schematic's
+    # first terminal, goes to LT on the top band.
+    via(cr, X_RC, yb, 2, 5)
+    mim(cr, X_RC - 1.0, yb - 0.4, 2.0, (X_RC, top - 0.5))
     return top
 
 
-def _pull_ups(cr, pt, y0):
-    """lv VDDL ring: XU1, XU2 and XU2B turned on one PB gate, XLK and XI1P; returns its top."""
-    # place XU1, XU2 and XU2B
-    u1 = Dev(cr, "pmos", 1.7, y0 + 1.7, "0.75u", "8u", 1, turn=True)
-    u2 = Dev(cr, "pmos", u1.act[2] + 0.3, y0 + 1.7, "0.5u", "8u", 1, turn=True)
-    u2b = Dev(cr, "pmos", u2.act[2] + 0.3, y0 + 1.7, "0.5u", "8u", 1, turn=True)
-    top = u1.act[3] + 1.7
+def _vddl(cr, pt, y0):
+    """VDDL ring: XU2 and XU1 on PB, XDP, XI1P and XLK, then XI2P, XI3P and XU2S; returns its top."""
+    # place XU2 and XU1, turned, on one PB gate
+    u2 = Dev(cr, "pmos", 1.7, y0 + 1.7, "0.5u", "24u", 1, turn=True)
+    u1 = Dev(cr, "pmos", u2.act[2] + 0.3, y0 + 1.7, "0.75u", "8u", 1, turn=True)
+    top = u2.act[3] + 1.7
     ypb = (u1.act[1] + u1.act[3]) / 2
-    xpb = tab(cr, u2b.act[2], ypb, "right")
+    xpb = tab(cr, u1.act[2], ypb, "right")
     via(cr, xpb, ypb, 1, 3)
     pt["PB"] = (xpb, ypb)
 
     # join the drains on HOLD
     yh = u1.sy(0) + 0.07
-    box(cr, MET[1], u1.act[0], u1.sd[0][1], X_HOLD + 0.155, yh + 0.15)
+    box(cr, MET[1], u2.act[0], u1.sd[0][1], X_HOLD + 0.155, yh + 0.15)
     via(cr, X_HOLD, yh, 1, 2)
+    wire(cr, 2, X_HOLD, pt["yhold"], X_HOLD, yh)
 
-    # tie XU1's source to the band, XU2's and XU2B's to U2
-    box(cr, MET[1], u1.act[0], u1.sd[1][1], u1.act[2], top - 0.9)
-    box(cr, MET[1], u2.act[0], u2.sd[1][1], u2b.act[2], u2.sd[1][3])
-    pt["U2"] = (X_U2, u2.sy(1))
-    via(cr, *pt["U2"], 1, 2)
+    # tie XU1's source to the left band
+    box(cr, MET[1], 0.5, u1.sd[1][1], u1.act[2], u1.sd[1][3])
+
+    # land D under XCD's plate, then on XDP's drain
+    # XDP's gate and XI1P's drain are RN, from the riser at X_RN.
+    wire(cr, 3, X_D, pt["yd"], X_D, top - 0.6)
+    dp = Dev(cr, "pmos", 5.0, y0 + 13.0, "0.15u", "0.5u", 1)
+    ygd = dp.gate("top")
+    via(cr, dp.sx(0), dp.sy(0), 1, 3)
+    wire(cr, 3, X_D, dp.sy(0), dp.sx(0), dp.sy(0))
+    box(cr, MET[1], dp.sd[1][0], dp.sd[1][1], W - 0.5, dp.sd[1][3])
+    via(cr, dp.gx(0), ygd, 1, 2)
+    wire(cr, 2, dp.gx(0), ygd, X_RN, ygd)
+    pt["yrn"] = ygd
 
     # place XI1P
-    # Its drain is RN, its source goes right to the band, its gate bar to HOLD.
-    ip = Dev(cr, "pmos", 6.0, y0 + 3.44, "0.15u", "0.5u", 1)
+    # Its drain is RN, its source goes right to the band, its gate to HOLD.
+    ip = Dev(cr, "pmos", 7.8, y0 + 17.0, "0.15u", "1u", 1)
     ygi = ip.gate("top")
+    via(cr, ip.sx(0), ip.sy(0), 1, 2)
+    wire(cr, 2, ip.sx(0), ip.sy(0), X_RN, ip.sy(0))
     box(cr, MET[1], ip.sd[1][0], ip.sd[1][1], W - 0.5, ip.sd[1][3])
-    via(cr, ip.gx(0), ygi, 1, 2)
-    wire(cr, 2, ip.gx(0), ygi, X_HOLD, ygi)
-    via(cr, ip.sx(0), ip.sy(0), 1, 3)
-    pt["RN"] = (ip.sx(0), ip.sy(0))
+    box(cr, MET[1], ip.gx(0) - 0.15, ygi - 0.15, X_HOLD + 0.155, ygi + 0.15)
+    via(cr, X_HOLD, ygi, 1, 2)
 
     # place XLK
-    # Gate and source go up to the band, the drain right to HOLD.
-    lk = Dev(cr, "pmos", 6.0, y0 + 5.74, "0.5u", "0.13u", 1)
+    # Its drain goes right to HOLD, its gate and source up to the sources' rail.
+    lk = Dev(cr, "pmos", 8.5, y0 + 21.0, "0.15u", "0.5u", 1)
     ygl = lk.gate("top")
-    box(cr, MET[1], lk.sd[0][0], lk.sd[0][1], lk.sd[0][2], top - 0.9)
-    box(cr, MET[1], lk.sd[0][0], ygl - 0.15, lk.gx(0) + 0.15, ygl + 0.15)
-    box(cr, MET[1], lk.sd[1][0], lk.sy(1) - 0.15, X_HOLD + 0.155, lk.sy(1) + 0.15)
+    box(cr, MET[1], lk.sd[1][0], lk.sd[1][1], X_HOLD + 0.155, lk.sd[1][3])
     via(cr, X_HOLD, lk.sy(1), 1, 2)
 
-    # ring them on VDDL
-    ring(cr, "n", 0, y0, W, top)
-    nwell(cr, 0, y0, W, top)
-    via(cr, 0.5, y0 + 8.4, 1, 3)
-    pt["VDDL"] = (0.5, y0 + 8.4)
-    pt["yhold"] = yh
-    return top
+    # place XI2P, XI3P and XU2S at the top
+    ya = top - 1.96 - 0.6
+    i2 = Dev(cr, "pmosHV", 4.6, ya, "0.6u", "0.5u", 1)
+    i3 = Dev(cr, "pmosHV", i2.act[2] + 1.0, ya, "0.6u", "0.5u", 1)
+    us = Dev(cr, "pmosHV", i3.act[2] + 1.0, ya, "0.6u", "0.5u", 1)
+    box(cr, PSD, i2.act[0] - 0.18, ya - 0.4, us.act[2] + 0.18, i2.act[3] + 0.4)   # one pSD
+    tgo(cr, i2.act[0] - 0.69, ya - 0.69, us.act[2] + 0.69, top - 1.27)
+    yg = i2.gate("top")
+    i3.gate("top")
+    us.gate("top")
 
+    # tie their sources and XLK to a rail under them
+    yr = ya - 0.45
+    box(cr, MET[1], i2.act[0], yr - 0.15, W - 0.5, yr + 0.15)
+    for d in (i2, i3, us):
+        box(cr, MET[1], d.sd[0][0], yr, d.sd[0][2], d.sd[0][3])
+    box(cr, MET[1], lk.sd[0][0], lk.sd[0][1], lk.sd[0][2], ygl + 0.15)
+    box(cr, MET[1], lk.sd[0][0], ygl - 0.15, lk.gx(0) + 0.15, ygl + 0.15)
+    box(cr, MET[1], lk.sd[0][0], ygl, lk.sd[0][0] + 0.3, yr)
 
-def _inverters(cr, pt, y0):
-    """hv VDDL ring: XU2S, XI2P and XI3P; returns its top."""
-    # place the three
-    ya = y0 + 1.96
-    us = Dev(cr, "pmosHV", X_U2 - 1.03, ya, "0.6u", "0.5u", 1)
-    i2 = Dev(cr, "pmosHV", us.act[2] + 0.6, ya, "0.6u", "0.5u", 1)
-    i3 = Dev(cr, "pmosHV", i2.act[2] + 0.6, ya, "0.6u", "0.5u", 1)
-    top = us.act[3] + 1.96
-    box(cr, PSD, us.act[0] - 0.18, ya - 0.4, i3.act[2] + 0.18, us.act[3] + 0.4)  # one pSD, theirs 0.24 apart
-
-    # tie the sources to the bottom band
-    for d in (us, i2, i3):
-        box(cr, MET[1], d.sd[0][0], y0 + 0.8, d.sd[0][2], d.sd[0][3])
-
-    # draw the RN bar over XU2S and XI2P
-    yg = us.act[3] + 0.4
-    bar(cr, us.gates[0][0], i2.gates[0][2], yg)
-    pt["xrn"] = (us.gx(0) + i2.gx(0)) / 2
-    via(cr, pt["xrn"], yg, 1, 3)
-    wire(cr, 3, *pt["RN"], pt["RN"][0], y0 + 0.5)
-    wire(cr, 3, pt["RN"][0], y0 + 0.5, pt["xrn"], y0 + 0.5)
-    wire(cr, 3, pt["xrn"], y0 + 0.5, pt["xrn"], yg)
-
-    # land U2
-    wire(cr, 2, *pt["U2"], X_U2, us.sy(1))
+    # take U2 from XU2's top strip to XU2S's drain
+    # It runs on Metal2 under the row, clear of the drains' vias.
+    yu = yr - 0.55
+    via(cr, u2.sx(1), u2.sy(1), 1, 2)
+    wire(cr, 2, u2.sx(1), u2.sy(1), u2.sx(1), yu)
+    wire(cr, 2, u2.sx(1), yu, us.sx(1), yu)
+    wire(cr, 2, us.sx(1), yu, us.sx(1), us.sy(1))
     via(cr, us.sx(1), us.sy(1), 1, 2)
 
-    # join RDYB: XI2P's drain and XI3P's gate
-    bar(cr, i3.gates[0][0], i3.gates[0][2], yg)
-    box(cr, MET[1], i2.sd[1][0], i2.sd[1][1], i2.sd[1][2], yg + 0.15)
-    box(cr, MET[1], i2.sd[1][0], yg - 0.15, i3.gates[0][2] + 0.05, yg + 0.15)
-    pt["xrdyb"] = i3.sd[0][0] - 0.05
-    via(cr, pt["xrdyb"], yg, 1, 2)
+    # take XU2S's gate to RN
+    via(cr, us.gx(0), yg, 1, 2)
+    wire(cr, 2, us.gx(0), yg, X_RN, yg)
 
-    # take RDY up from XI3P's drain
-    pt["RDY"] = (i3.sx(1), i3.sy(1))
-    via(cr, *pt["RDY"], 1, 3)
+    # take D onto XI2P's gate, RDY and RDYB up from the drains
+    # The drains' risers sit 0.05 um right of the strips, to keep Metal3 clear of the gates' vias.
+    via(cr, i2.gx(0), yg, 1, 2)
+    for d in (i2, i3):
+        via(cr, d.sx(1) + 0.05, d.sy(1), 1, 3)
+    via(cr, i3.gx(0), yg, 1, 2)
 
     # ring them on VDDL
     ring(cr, "n", 0, y0, W, top)
     nwell(cr, 0, y0, W, top)
-    tgo(cr, 1.27, y0 + 1.27, W - 1.27, top - 1.27)
-    pt["yg"] = yg
+    pt["VDDL"] = (0.5, y0 + 9.1)
+    via(cr, *pt["VDDL"], 1, 3)
+    wire(cr, 3, X_VDDL, pt["yvddl"], X_VDDL, y0 + 0.5)
+    via(cr, X_VDDL, y0 + 0.5, 1, 3)
+
+    # place XCD over the ring's bottom
+    # Its Metal5 bottom plate is D, stacked up from the riser; its top plate, the schematic's
+    # first terminal, goes to VDDL on the left band.
+    via(cr, X_D, y0 + 0.6, 3, 5)
+    mim(cr, 2.0, y0 - 1.9, 4.5, (0.5, y0 + 0.35))
+    pt.update(yg=yg, ysd=i2.sy(1), xg=(i2.gx(0), i3.gx(0)), xs=(i2.sx(1) + 0.05, i3.sx(1) + 0.05), ytop=top)
     return top
 
 
 def _logic(cr, pt, y0):
-    """hv ptap ring of XI2N, XI3N and XRSH, then XI1N's lv ring over it; returns its top."""
-    # place XI2N, XI3N and XRSH
+    """Logic ring: XI2N and XI3N under their PMOS, XI1N at the right; returns its top."""
+    # place XI2N and XI3N, their gates down, and XI1N
     ya = y0 + 1.63
-    i2 = Dev(cr, "nmosHV", 1.48, ya, "0.6u", "0.6u", 1)
-    i3 = Dev(cr, "nmosHV", 3.7, ya, "0.6u", "0.6u", 1)
-    sh = Dev(cr, "nmosHV", 6.94, ya, "0.5u", "0.6u", 1)
-    g2, g3, gs = i2.gate("top"), i3.gate("top"), sh.gate("top")
+    (x2, x3), (xr, xb) = pt["xg"], pt["xs"]
+    i2 = Dev(cr, "nmosHV", x2 - 0.64, ya, "0.6u", "0.6u", 1)
+    i3 = Dev(cr, "nmosHV", x3 - 0.64, ya, "0.6u", "0.6u", 1)
+    yg = i2.gate("bottom")
+    i3.gate("bottom")
+    mn = Dev(cr, "nmos", i3.act[2] + 1.44, ya, "0.15u", "0.13u", 1)
+    ygn = mn.gate("top")
     top = i2.act[3] + 1.63
 
-    # tie the sources to the bottom band
+    # tie the sources to the bands
     for d in (i2, i3):
-        box(cr, MET[1], d.sd[0][0], y0 + 0.5, d.sd[0][2], d.sd[0][3])
+        box(cr, MET[1], d.sd[0][0], d.sd[0][1], d.sd[0][2], top - 0.5)
+    box(cr, MET[1], mn.sd[0][0], y0 + 0.5, mn.sd[0][2], mn.sd[0][3])
 
-    # join RDYB: XI2N's drain and XI3N's gate
-    box(cr, MET[1], i2.sd[1][0], i2.sd[1][1], i2.sd[1][2], g3 + 0.15)
-    box(cr, MET[1], i2.sd[1][0], g3 - 0.15, i3.gx(0) + 0.15, g3 + 0.15)
-    xr = (i2.sd[1][2] + i3.sd[0][0]) / 2 + 0.1
-    via(cr, xr, g3, 1, 2)
-    yr = y0 + 0.95
-    wire(cr, 2, pt["xrdyb"], pt["yg"], pt["xrdyb"], yr)
-    wire(cr, 2, pt["xrdyb"], yr, xr, yr)
-    wire(cr, 2, xr, yr, xr, g3)
-    pt["RDYB"] = (i3.act[0] + 0.3, yr)
-    via(cr, *pt["RDYB"], 2, 3)
+    # join the gates to their PMOS: D to XI2P, RDY to XI3P
+    for x in (x2, x3):
+        via(cr, x, yg, 1, 2)
+        wire(cr, 2, x, pt["yg"], x, yg)
 
-    # land RN on XI2N's gate
-    yn = y0 + 0.45
-    via(cr, i2.gx(0), g2, 1, 3)
-    wire(cr, 3, pt["xrn"], pt["yg"], pt["xrn"], yn)
-    wire(cr, 3, pt["xrn"], yn, i2.gx(0), yn)
-    wire(cr, 3, i2.gx(0), yn, i2.gx(0), g2)
+    # land D
+    yj = pt["ytop"] - 0.6
+    wire(cr, 3, X_D, yj, x2, yj)
+    via(cr, x2, yj, 2, 3)
 
-    # land RDY on XI3N's drain
-    yd = y0 + 1.15
-    via(cr, i3.sx(1), i3.sy(1), 1, 3)
-    wire(cr, 3, *pt["RDY"], pt["RDY"][0], yd)
-    wire(cr, 3, pt["RDY"][0], yd, i3.sx(1), yd)
-    wire(cr, 3, i3.sx(1), yd, i3.sx(1), i3.sy(1))
+    # join RDY: the drains, and the second pair's gates
+    via(cr, xr, i2.sy(1), 1, 3)
+    wire(cr, 3, xr, pt["ysd"], xr, i2.sy(1))
+    yk = y0 - 0.3
+    wire(cr, 3, xr, yk, x3, yk)
+    via(cr, x3, yk, 2, 3)
 
-    # wire XRSH: RH on the left strip, HOLD on the right, gate on VDDL
-    via(cr, sh.sx(0), sh.sy(0), 1, 3)
-    wire(cr, 3, sh.sx(0), sh.sy(0), X_RH, sh.sy(0))
-    wire(cr, 3, X_RH, 2.4, X_RH, sh.sy(0))
-    via(cr, sh.sx(1), sh.sy(1), 1, 2)
-    wire(cr, 2, sh.sx(1), sh.sy(1), X_HOLD, sh.sy(1))
-    xv = sh.act[0] - 0.44
-    box(cr, MET[1], xv - 0.15, gs - 0.15, sh.gx(0) + 0.15, gs + 0.15)
-    via(cr, xv, gs, 1, 2)
-    via(cr, xv, y0 - 1.3, 1, 2)
-    wire(cr, 2, xv, y0 - 1.3, xv, gs)
+    # join RDYB and pin it
+    via(cr, xb, i3.sy(1), 1, 3)
+    wire(cr, 3, xb, pt["ysd"], xb, i3.sy(1))
+    pt["RDYB"] = (xb, y0 + 1.0)
 
-    # ring them
-    ring(cr, "p", 0, y0, W, top)
-    tgo(cr, 1.05, y0 + 1.05, W - 1.05, top - 1.05)
-
-    # place XI1N in its own ring over them
-    # Its drain is RN, its gate HOLD.
-    mn = Dev(cr, "nmos", 1.46, top + 1.38, "0.3u", "0.13u", 1)
-    ygn = mn.gate("top")
-    c1 = ygn + 0.15 + 0.5 + 0.78
-    ring(cr, "p", 0, top, mn.act[2] + 0.6 + 0.78, c1)
-    box(cr, MET[1], 0.5, mn.sd[0][1], mn.sd[0][2], mn.sd[0][3])
-    via(cr, mn.sx(1), mn.sy(1), 1, 3)
-    wire(cr, 3, i2.gx(0), g2, mn.sx(1), mn.sy(1))
+    # wire XI1N: RN right to its riser, HOLD on its gate
+    box(cr, MET[1], mn.sd[1][0], mn.sd[1][1], X_RN + 0.155, mn.sd[1][3])
+    via(cr, X_RN, mn.sy(1), 1, 2)
+    wire(cr, 2, X_RN, pt["yrn"], X_RN, mn.sy(1))
     via(cr, mn.gx(0), ygn, 1, 2)
     wire(cr, 2, mn.gx(0), ygn, X_HOLD, ygn)
-
-    # run HOLD up the right side
     wire(cr, 2, X_HOLD, pt["yhold"], X_HOLD, ygn)
-    via(cr, X_HOLD, ygn, 2, 3)
-    pt["HOLD"] = (X_HOLD, ygn)
-    return c1
+
+    # ring them
+    # ThickGateOx stops short of XI1N, a thin-oxide device.
+    ring(cr, "p", 0, y0, W, top)
+    tgo(cr, 1.05, y0 + 1.05, i3.act[2] + 0.69, top - 1.05)
+    pt["VSS"] = (0.39, y0 + 1.5)
+    return top
 
 
 def draw_ready_region(top, x0, y0):
@@ -322,16 +348,13 @@ def draw_ready_region(top, x0, y0):
     # stack the rings
     y = _sinks(cr, pt) + GAP
     y = _lt(cr, pt, y) + WELL_GAP
-    y = _pull_ups(cr, pt, y) + TIE_GAP
-    box(cr, MET[1], 0.08, y - 1.0, 0.92, y + 0.9)      # the two VDDL rings' left bands
-    y = _inverters(cr, pt, y) + GAP
+    y = _vddl(cr, pt, y) + GAP
     _logic(cr, pt, y)
     place(top, cr, x0, y0)
-    pt["VSS"] = (0.39, y + 1.9)                         # the logic ring's left band
 
     # add the pins
     pins = {}
-    for net in ("VTH", "LT", "PB", "VDDL", "HOLD", "RDYB"):
+    for net in ("VTH", "LT", "PB", "VDDL", "RDYB"):
         pin(top, pins, net, x0 + pt[net][0], y0 + pt[net][1])
     # record NB's gate contact and two points on VSS bands, with no pads
     # NB arrives on Metal2 under a VSS cover, and the VSS bands are met on Metal1 and Metal3.

@@ -12,9 +12,9 @@ PSD = LY.layer(14, 0)
 P = 1.3          # mirror unit pitch: 0.5 um active and the gate tab's contact and poly space
 UNIT = ("0.5u", "8u")
 
-# gate nets of XMH and XMSW
-# They are set here alone, and the planted fault hold_unwired makes both "VSS".
-CONTROL = {"HOLD": "HOLD", "RDYB": "RDYB"}
+# gate net of XMH and XMSW
+# It is set here alone, and the planted fault hold_unwired makes it "VSS".
+CONTROL = "RDYB"
 X_VU = 1.3       # VU down the mirror column, Metal2, between the band and the sources
 
 # mirror column, bottom up
@@ -154,7 +154,7 @@ def _shift(cs):
 
     # place XMIN and XMH in their ring
     # XMH sits right of XMIN, its drain on X and its source on the right band; the ring leaves
-    # room for HOLD's via right of XMH's gate.
+    # room for RDYB's via right of XMH's gate.
     rx0 = lx1 + 1.2
     mn = Dev(cs, "nmos", rx0 + 0.78 + 0.6, yr, "0.3u", "0.13u", 1)
     mh = Dev(cs, "nmos", mn.act[2] + 0.5, yr, "0.15u", "0.13u", 1)
@@ -171,24 +171,24 @@ def _shift(cs):
     via(cs, mn.sx(1), yr + 0.15, 1, 3)
     wire(cs, 3, x_xo, yr + 0.15, mn.sx(1), yr + 0.15)         # XO on to XMIN's drain
 
-    # take XMH's gate out right as HOLD, or to the band
+    # take XMH's gate out right as RDYB, or to the band
     xh = mh.act[2] + 0.4
-    if CONTROL["HOLD"] == "VSS":
+    if CONTROL == "VSS":
         box(cs, MET[1], mh.gx(0) - 0.15, ygh - 0.15, rx1 - 0.5, ygh + 0.15)
     else:
         box(cs, MET[1], mh.gx(0) - 0.15, ygh - 0.15, xh + 0.15, ygh + 0.15)
         via(cs, xh, ygh, 1, 2)
         wire(cs, 2, xh, ygh, rx1 + 0.85, ygh)
         via(cs, rx1 + 0.85, ygh, 2, 3)
-        pt["HOLD"] = (rx1 + 0.85, ygh)
+        pt["RDYB"] = [(rx1 + 0.85, ygh)]
 
     # place XMSW and XMSD in a VDDL well of their own
     # It sits right of the column's top, 2 um off its ring (NBL.b). XMSD is top-aligned with
     # XMSW, so that their gate bars share one height.
     vx0, vy1 = lx1 + 2.0, ly1
     vy0 = vy1 - 6.42
-    switch = Dev(cs, "pmosHV", vx0 + 1.96, vy0 + 1.96, "2.5u", "0.5u", 1)
-    match = Dev(cs, "pmosHV", switch.act[2] + 0.6, switch.act[3] - 0.5, "0.5u", "0.5u", 1)
+    switch = Dev(cs, "pmosHV", vx0 + 1.96, vy0 + 1.96, "0.5u", "0.5u", 1)
+    match = Dev(cs, "pmosHV", switch.act[2] + 0.6, switch.act[3] - 0.5, "0.5u", "2.5u", 1)
     vx1 = match.act[2] + 1.96
     ygw, ygd = switch.gate("top"), match.gate("top")
     ring(cs, "n", vx0, vy0, vx1, vy1)
@@ -211,9 +211,9 @@ def _shift(cs):
     y_vu, x_in = ly1 - 0.8, vx0 + 1.6
     wire(cs, 2, X_VU, units[2][1].act[1] + 0.25, X_VU, y_vu)
     wire(cs, 2, X_VU, y_vu, x_in, y_vu)
-    wire(cs, 2, x_in, y_vu, x_in, switch.act[1] + 1.0)
-    wire(cs, 2, x_in, switch.act[1] + 1.0, switch.sx(1), switch.act[1] + 1.0)
-    via(cs, switch.sx(1), switch.act[1] + 1.0, 1, 2)
+    wire(cs, 2, x_in, y_vu, x_in, switch.sy(1))
+    wire(cs, 2, x_in, switch.sy(1), switch.sx(1), switch.sy(1))
+    via(cs, switch.sx(1), switch.sy(1), 1, 2)
 
     # run DS from the diode's sources to XMSD's drain
     x_ds, y_ds = units[7][1].sx(0) + 0.35, ly1 - 0.3
@@ -233,11 +233,11 @@ def _shift(cs):
     via(cs, hx1 - 0.39, hy1 - 0.39, 1, 3)
 
     # take XMSW's gate out as RDYB, or tie it to XMSD's
-    if CONTROL["RDYB"] == "VSS":
+    if CONTROL == "VSS":
         box(cs, MET[1], switch.gx(0) - 0.15, ygw - 0.15, match.gx(0) + 0.15, ygw + 0.15)
     else:
         via(cs, switch.gx(0), ygw, 1, 3)
-        pt["RDYB"] = (switch.gx(0), ygw)
+        pt["RDYB"].insert(0, (switch.gx(0), ygw))
 
     # tie XMIN's ring down
     box(cs, MET[1], rx1 - 0.64, hy1 - 0.5, rx1 - 0.14, ry0 + 0.5)
@@ -339,7 +339,6 @@ def draw_shift_region(top, x0, y0):
         pin(top, pins, net, x, y)
     pin(top, pins, "VSS", x0 + 0.5, y0 + s["y_vss"])   # the VSS rail's left end
     pin(top, pins, "VDDL", x0 + s["VDDL"][0], y0 + s["VDDL"][1])   # XMSW's well, for the ready block
-    for net in ("HOLD", "RDYB"):
-        if net in s:
-            pin(top, pins, net, x0 + s[net][0], y0 + s[net][1])
+    for x, y in s.get("RDYB", []):                 # XMSW's gate, then XMH's
+        pin(top, pins, "RDYB", x0 + x, y0 + y)
     return pins

@@ -8,7 +8,8 @@ high while VIN is above the trip point.
 The node drives sg13_hv gates directly, so there is no resistor divider and no divider current
 or drift. Every thin-oxide (sg13_lv) device sits on VDDL nodes or behind an sg13_hv NMOS whose
 gate is held at VDDL (field shielding). The comparator draws under 1 uA from both rails together
-and has no trim. It comes with receiver logic for the 1.2 V domain, a Verilog-A model and a
+and has no trim. OUT is low whenever the comparator cannot decide: while VDDH is absent or too
+low for the input pair, and while either rail comes up, in either order. It comes with receiver logic for the 1.2 V domain, a Verilog-A model and a
 datasheet, [doc/datasheet.md](doc/datasheet.md). The datasheet gives the pins, the ranges, every
 row's figures and how each block works.
 
@@ -27,7 +28,7 @@ row's figures and how each block works.
 
 ## Blocks
 
-The comparator is five hand-written SPICE blocks under one top cell. Every current in it is a
+The comparator is six hand-written SPICE blocks under one top cell. Every current in it is a
 ratio of the bias current I0, taken through unit hv NMOS sinks on NB.
 
 | block | file | job | key sizes and currents |
@@ -37,7 +38,8 @@ ratio of the bias current I0, taken through unit hv NMOS sinks on NB.
 | gain | cells/icefall_gain.sp | hv PMOS mirror of the DB load diode into an hv NMOS mirror that ends in the sink on VG | a standing current of I0/32 in the mirror diode |
 | shift | cells/icefall_shift.sp | hv NMOS shield (gate at VDDL) from VG to X, X pulled up by an lv PMOS current, half-latch with a keeper whose current NB limits | I_pu = 0.625·I0 (21.6 nA at ss_cold in the block run of benches/blocks/shift_tshift.sp at commit cd7e58f) |
 | out | cells/icefall_out.sp | lv inverter driving one `sg13g2_inv_1` | sized for edges of a few ns into about 3 fF |
-| top | cells/icefall_sense.sp | `.subckt icefall_sense VIN VTH OUT VDDH VDDL VSS`, wires the five blocks | |
+| ready | cells/icefall_ready.sp | RDY from a replica of the pair's VTH side on LT, with a witness device that takes the replica's current as its headroom goes; the replica's sink beats a pull-up mirrored from PB only while the pair has headroom and the shield passes; a release delay on a MIM capacitor. RDYB holds X low and switches I_pu off in the shift block | the pair keeps 0.06 to 0.08 V of headroom at the release (slow VDDH ramps, VTH 2.5 V), VDDH 2.74 V at ss_cold and 2.84 V at ff_hot; 4.4 nA from VDDL at tt, 8.3 nA at ff_hot |
+| top | cells/icefall_sense.sp | `.subckt icefall_sense VIN VTH OUT VDDH VDDL VSS`, wires the six blocks | |
 
 ## Layout, model and receiver logic
 
@@ -195,7 +197,7 @@ and the project writes no check of what signoff checks.
 
 | folder | contents |
 |---|---|
-| cells/ | the six subcircuits |
+| cells/ | the seven subcircuits |
 | layout/ | the layout script (icefall_sense.py), its regions (bias.py, pair.py, shift.py) and the shared drawing code (kit.py) |
 | benches/ | one deck a row, delay_od.sp for the delay curve and sweep.sp for the long sweep |
 | benches/blocks/ | block benches, which are not rows and run one corner at a time through tools/spicerun.py |
