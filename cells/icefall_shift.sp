@@ -48,8 +48,9 @@ XMK1 X   PB K   VDDL sg13_lv_pmos w=0.5u l=8u
 * shield, gate at VDDL, so X never rises above VDDL; small for little capacitance on X and VG
 XMSH VG  VDDL X VSS sg13_hv_nmos w=0.6u l=0.6u
 
-* hold X low while RDYB is high
-XMH  X   RDYB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* hold X low while RDYB is high; 0.5 um long, since the minimum length on RDYB's slow edge
+* stopped the kit's models more often, and still some 40 times I_pu at ss_cold
+XMH  X   RDYB VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 
 * half-latch inverter, short lv NMOS and long lv PMOS for the least leakage
 XMIN XO  X  VSS VSS  sg13_lv_nmos w=0.3u l=0.13u

@@ -14,9 +14,10 @@ X_RS = 2.6       # RS from XRT's drain up to XRN's sources, Metal2
 X_D = 4.43       # D from XDS's drain up to the inverters, Metal3
 X_LT = 9.2       # LT from XRW's drain up to the LT ring, Metal2
 X_RC = 10.6      # RC from XRB's drain up to XRC's drain, Metal2
-X_RN = 10.9      # RN from XI1N down to the VDDL ring's gates, Metal2
-X_HOLD = 11.4    # HOLD from XRSH up to XI1N, Metal2
-X_VDDL = 12.15   # VDDL from the VDDL ring down to XRSH's gate, Metal3
+X_RN4 = 9.9     # RN from XI1N up to XDP's gate, Metal4, 1.7 um off HOLD
+X_RN = 10.5      # RN from XDP's gate up to XU2S's gate, Metal2
+X_HOLD = 11.6    # HOLD from XI1N and XRSH up to the VDDL ring's drains, Metal2
+X_VDDL = 12.5    # VDDL from the VDDL ring down to XRSH's gate, Metal3, over the ring bars
 
 
 def tab(cell, x_edge, y, side):
@@ -30,8 +31,8 @@ def tab(cell, x_edge, y, side):
     return xc
 
 
-def mim(cell, x, y, size, island):
-    """cmim of size um at (x, y), its TopMetal1 plate taken to a Metal5 island stacked to Metal1."""
+def mim(cell, x, y, size, island, lo=1):
+    """cmim of size um at (x, y), its TopMetal1 plate taken to a Metal5 island stacked to metal lo."""
     # place the capacitor
     # Its bottom plate is the PCell's Metal5, 0.6 um past the MIM (MIM.c).
     pc = LY.create_cell("cmim", "SG13_dev", {"w": f"{size}u", "l": f"{size}u"})
@@ -43,8 +44,8 @@ def mim(cell, x, y, size, island):
     xm, ym = x + size / 2, y + size / 2
     box(cell, TM1, min(xi, xm) - 0.82, min(yi, ym) - 0.82, max(xi, xm) + 0.82, max(yi, ym) + 0.82)
 
-    # drop the island to Metal1
-    via(cell, xi, yi, 1, 5)
+    # drop the island to metal lo
+    via(cell, xi, yi, lo, 5)
     box(cell, MET[5], xi - 0.5, yi - 0.5, xi + 0.5, yi + 0.5)
     box(cell, TV1, xi - 0.21, yi - 0.21, xi + 0.21, yi + 0.21)
 
@@ -88,7 +89,18 @@ def _sinks(cr, pt):
     wire(cr, 2, sh.sx(1), sh.sy(1), X_HOLD, sh.sy(1))
     via(cr, sh.gx(0), ygs, 1, 3)
     wire(cr, 3, sh.gx(0), ygs, X_VDDL, ygs)
-    pt.update(yhold=sh.sy(1), yvddl=ygs)
+    pt.update(yvddl=ygs)
+
+    # place XI1N below XRSH, in a corner that the ThickGateOx leaves open
+    # Its right strip goes down to VSS, its gate to HOLD, and RN leaves its left strip on Metal4.
+    mn = Dev(cr, "nmos", 10.4, 4.0, "0.6u", "0.13u", 1)
+    ygn = mn.gate("top")
+    box(cr, MET[1], mn.sd[1][0], 0.5, mn.sd[1][2], mn.sd[1][3])
+    via(cr, mn.gx(0), ygn, 1, 2)
+    wire(cr, 2, mn.gx(0), ygn, X_HOLD, ygn)
+    via(cr, mn.sx(0), mn.sy(0), 1, 4)
+    wire(cr, 4, mn.sx(0), mn.sy(0), X_RN4, mn.sy(0))
+    pt.update(yhold=ygn, yrn4=mn.sy(0))
 
     # take RC from XRB's drain to the stack's gate and right
     yc = rb.sy(1)
@@ -129,7 +141,9 @@ def _sinks(cr, pt):
     # ring them
     top = rn.act[3] + 1.63
     ring(cr, "p", 0, 0, W, top)
-    tgo(cr, 1.05, 1.05, W - 1.05, top - 1.05)
+    # ThickGateOx over all but the corner of XI1N: TGO.b and TGO.d keep it 0.34 um off
+    tgo(cr, 1.05, 1.05, 9.1, top - 1.05)
+    tgo(cr, 1.05, 7.6, W - 1.05, top - 1.05)
     pt.update(xd=xd, yrd=rn.sy(0), ylt=rw.sy(1), yrc=yc)
     return top
 
@@ -174,7 +188,7 @@ def _lt(cr, pt, y0):
     # Its Metal5 bottom plate is RC, stacked up from the riser; its top plate, the schematic's
     # first terminal, goes to LT on the top band.
     via(cr, X_RC, yb, 2, 5)
-    mim(cr, X_RC - 1.0, yb - 0.4, 2.0, (X_RC, top - 0.5))
+    mim(cr, X_RC - 1.5, yb - 0.4, 3.0, (X_RC, top - 0.5))
     return top
 
 
@@ -189,43 +203,45 @@ def _vddl(cr, pt, y0):
     via(cr, xpb, ypb, 1, 3)
     pt["PB"] = (xpb, ypb)
 
-    # join the drains on HOLD
-    yh = u1.sy(0) + 0.07
-    box(cr, MET[1], u2.act[0], u1.sd[0][1], X_HOLD + 0.155, yh + 0.15)
+    # place XI1P, turned, right of XU1, its gate strapped to PB
+    # Its bottom strip is RN, its top one VDDL.
+    ld = Dev(cr, "pmos", 5.5, y0 + 1.7, "0.5u", "8u", 1, turn=True)
+    xl = tab(cr, ld.act[0], ypb, "left")
+    box(cr, MET[1], xpb - 0.15, ypb - 0.15, xl + 0.15, ypb + 0.15)
+
+    # join the drains on HOLD, under XI1P's strip, to the riser
+    yh = y0 + 1.4
+    box(cr, MET[1], u2.act[0], yh - 0.1, u1.act[2], u1.sd[0][3])
+    box(cr, MET[1], u2.act[0], yh - 0.1, X_HOLD + 0.155, yh + 0.1)
     via(cr, X_HOLD, yh, 1, 2)
     wire(cr, 2, X_HOLD, pt["yhold"], X_HOLD, yh)
 
-    # tie XU1's source to the left band
-    box(cr, MET[1], 0.5, u1.sd[1][1], u1.act[2], u1.sd[1][3])
+    # place XLK over the HOLD rail, its drain down to it, its gate and source right to the band
+    lk = Dev(cr, "pmos", 10.0, y0 + 2.6, "0.15u", "0.5u", 1)
+    ygl = lk.gate("top")
+    box(cr, MET[1], lk.sd[1][0], yh - 0.1, lk.sd[1][2], lk.sd[1][3])
+    box(cr, MET[1], lk.sd[0][0], lk.sd[0][1], lk.sd[0][2], ygl + 0.15)
+    box(cr, MET[1], lk.sd[0][0], ygl - 0.15, W - 0.5, ygl + 0.15)
+
+    # tie the sources of XU1 and XI1P to the left band
+    box(cr, MET[1], 0.5, u1.sd[1][1], ld.act[2], u1.sd[1][3])
 
     # land D under XCD's plate, then on XDP's drain
     # XDP's gate and XI1P's drain are RN, from the riser at X_RN.
     wire(cr, 3, X_D, pt["yd"], X_D, top - 0.6)
-    dp = Dev(cr, "pmos", 5.0, y0 + 13.0, "0.15u", "0.5u", 1)
+    dp = Dev(cr, "pmosHV", 5.0, y0 + 13.0, "0.5u", "0.5u", 1)
     ygd = dp.gate("top")
     via(cr, dp.sx(0), dp.sy(0), 1, 3)
     wire(cr, 3, X_D, dp.sy(0), dp.sx(0), dp.sy(0))
     box(cr, MET[1], dp.sd[1][0], dp.sd[1][1], W - 0.5, dp.sd[1][3])
     via(cr, dp.gx(0), ygd, 1, 2)
     wire(cr, 2, dp.gx(0), ygd, X_RN, ygd)
-    pt["yrn"] = ygd
 
-    # place XI1P
-    # Its drain is RN, its source goes right to the band, its gate to HOLD.
-    ip = Dev(cr, "pmos", 7.8, y0 + 17.0, "0.15u", "1u", 1)
-    ygi = ip.gate("top")
-    via(cr, ip.sx(0), ip.sy(0), 1, 2)
-    wire(cr, 2, ip.sx(0), ip.sy(0), X_RN, ip.sy(0))
-    box(cr, MET[1], ip.sd[1][0], ip.sd[1][1], W - 0.5, ip.sd[1][3])
-    box(cr, MET[1], ip.gx(0) - 0.15, ygi - 0.15, X_HOLD + 0.155, ygi + 0.15)
-    via(cr, X_HOLD, ygi, 1, 2)
-
-    # place XLK
-    # Its drain goes right to HOLD, its gate and source up to the sources' rail.
-    lk = Dev(cr, "pmos", 8.5, y0 + 21.0, "0.15u", "0.5u", 1)
-    ygl = lk.gate("top")
-    box(cr, MET[1], lk.sd[1][0], lk.sd[1][1], X_HOLD + 0.155, lk.sd[1][3])
-    via(cr, X_HOLD, lk.sy(1), 1, 2)
+    # take RN up from XI1P's drain to XDP's gate, and down to XI1N on Metal4
+    via(cr, ld.sx(0), ld.sy(0), 1, 2)
+    wire(cr, 2, ld.sx(0), ld.sy(0), ld.sx(0), ygd)
+    via(cr, X_RN4, ygd, 2, 4)
+    wire(cr, 4, X_RN4, pt["yrn4"], X_RN4, ygd)
 
     # place XI2P, XI3P and XU2S at the top
     ya = top - 1.96 - 0.6
@@ -238,14 +254,11 @@ def _vddl(cr, pt, y0):
     i3.gate("top")
     us.gate("top")
 
-    # tie their sources and XLK to a rail under them
+    # tie their sources to a rail under them
     yr = ya - 0.45
     box(cr, MET[1], i2.act[0], yr - 0.15, W - 0.5, yr + 0.15)
     for d in (i2, i3, us):
         box(cr, MET[1], d.sd[0][0], yr, d.sd[0][2], d.sd[0][3])
-    box(cr, MET[1], lk.sd[0][0], lk.sd[0][1], lk.sd[0][2], ygl + 0.15)
-    box(cr, MET[1], lk.sd[0][0], ygl - 0.15, lk.gx(0) + 0.15, ygl + 0.15)
-    box(cr, MET[1], lk.sd[0][0], ygl, lk.sd[0][0] + 0.3, yr)
 
     # take U2 from XU2's top strip to XU2S's drain
     # It runs on Metal2 under the row, clear of the drains' vias.
@@ -259,6 +272,7 @@ def _vddl(cr, pt, y0):
     # take XU2S's gate to RN
     via(cr, us.gx(0), yg, 1, 2)
     wire(cr, 2, us.gx(0), yg, X_RN, yg)
+    wire(cr, 2, X_RN, ygd, X_RN, yg)
 
     # take D onto XI2P's gate, RDY and RDYB up from the drains
     # The drains' risers sit 0.05 um right of the strips, to keep Metal3 clear of the gates' vias.
@@ -266,6 +280,7 @@ def _vddl(cr, pt, y0):
     for d in (i2, i3):
         via(cr, d.sx(1) + 0.05, d.sy(1), 1, 3)
     via(cr, i3.gx(0), yg, 1, 2)
+    xrdyb = pt["xrdyb"] = i3.sx(1) + 0.05
 
     # ring them on VDDL
     ring(cr, "n", 0, y0, W, top)
@@ -280,27 +295,30 @@ def _vddl(cr, pt, y0):
     # first terminal, goes to VDDL on the left band.
     via(cr, X_D, y0 + 0.6, 3, 5)
     mim(cr, 2.0, y0 - 1.9, 4.5, (0.5, y0 + 0.35))
-    pt.update(yg=yg, ysd=i2.sy(1), xg=(i2.gx(0), i3.gx(0)), xs=(i2.sx(1) + 0.05, i3.sx(1) + 0.05), ytop=top)
+
+    # place XCB over the ring's middle
+    # Its Metal5 bottom plate is VDDL, stacked down to XDP's source rail; its top plate, the
+    # schematic's first terminal, goes to an island on RDYB's Metal3 riser under the top band.
+    via(cr, 8.0, dp.sy(1), 1, 5)
+    mim(cr, 4.6, y0 + 13.6, 3.5, (pt["xrdyb"], top - 0.66), lo=3)
+    pt.update(yg=yg, ysd=i2.sy(1), xg=(i2.gx(0), i3.gx(0)), xs=(i2.sx(1) + 0.05, xrdyb), ytop=top)
     return top
 
 
 def _logic(cr, pt, y0):
-    """Logic ring: XI2N and XI3N under their PMOS, XI1N at the right; returns its top."""
-    # place XI2N and XI3N, their gates down, and XI1N
+    """Logic ring: XI2N and XI3N under their PMOS; returns its top."""
+    # place XI2N and XI3N, their gates down
     ya = y0 + 1.63
     (x2, x3), (xr, xb) = pt["xg"], pt["xs"]
     i2 = Dev(cr, "nmosHV", x2 - 0.64, ya, "0.6u", "0.6u", 1)
     i3 = Dev(cr, "nmosHV", x3 - 0.64, ya, "0.6u", "0.6u", 1)
     yg = i2.gate("bottom")
     i3.gate("bottom")
-    mn = Dev(cr, "nmos", i3.act[2] + 1.44, ya, "0.15u", "0.13u", 1)
-    ygn = mn.gate("top")
     top = i2.act[3] + 1.63
 
     # tie the sources to the bands
     for d in (i2, i3):
         box(cr, MET[1], d.sd[0][0], d.sd[0][1], d.sd[0][2], top - 0.5)
-    box(cr, MET[1], mn.sd[0][0], y0 + 0.5, mn.sd[0][2], mn.sd[0][3])
 
     # join the gates to their PMOS: D to XI2P, RDY to XI3P
     for x in (x2, x3):
@@ -324,18 +342,9 @@ def _logic(cr, pt, y0):
     wire(cr, 3, xb, pt["ysd"], xb, i3.sy(1))
     pt["RDYB"] = (xb, y0 + 1.0)
 
-    # wire XI1N: RN right to its riser, HOLD on its gate
-    box(cr, MET[1], mn.sd[1][0], mn.sd[1][1], X_RN + 0.155, mn.sd[1][3])
-    via(cr, X_RN, mn.sy(1), 1, 2)
-    wire(cr, 2, X_RN, pt["yrn"], X_RN, mn.sy(1))
-    via(cr, mn.gx(0), ygn, 1, 2)
-    wire(cr, 2, mn.gx(0), ygn, X_HOLD, ygn)
-    wire(cr, 2, X_HOLD, pt["yhold"], X_HOLD, ygn)
-
     # ring them
-    # ThickGateOx stops short of XI1N, a thin-oxide device.
     ring(cr, "p", 0, y0, W, top)
-    tgo(cr, 1.05, y0 + 1.05, i3.act[2] + 0.69, top - 1.05)
+    tgo(cr, 1.05, y0 + 1.05, W - 1.05, top - 1.05)
     pt["VSS"] = (0.39, y0 + 1.5)
     return top
 

@@ -157,7 +157,7 @@ def _shift(cs):
     # room for RDYB's via right of XMH's gate.
     rx0 = lx1 + 1.2
     mn = Dev(cs, "nmos", rx0 + 0.78 + 0.6, yr, "0.3u", "0.13u", 1)
-    mh = Dev(cs, "nmos", mn.act[2] + 0.5, yr, "0.15u", "0.13u", 1)
+    mh = Dev(cs, "nmos", mn.act[2] + 0.5, yr, "0.15u", "0.5u", 1)
     ygn = mn.gate("top")
     ygh = mh.gate("top")
     rx1, ry0, ry1 = mh.act[2] + 1.4, yr - 0.6 - 0.78, ygn + 0.15 + 0.5 + 0.78
@@ -239,8 +239,9 @@ def _shift(cs):
         via(cs, switch.gx(0), ygw, 1, 3)
         pt["RDYB"].insert(0, (switch.gx(0), ygw))
 
-    # tie XMIN's ring down
-    box(cs, MET[1], rx1 - 0.64, hy1 - 0.5, rx1 - 0.14, ry0 + 0.5)
+    # tie XMIN's ring down, inside both rings' x
+    xt = min(rx1, hx1)
+    box(cs, MET[1], xt - 0.64, hy1 - 0.5, xt - 0.14, ry0 + 0.5)
 
     # run the VSS rail
     # It crosses XMK1's tab on Metal3, where the fault variant lands.
@@ -318,9 +319,9 @@ def draw_shift_region(top, x0, y0):
     wire(top, 3, xs, ys, xs, ye)
     wire(top, 3, xs, ye, xe, ye)
 
-    # tie XMON's ring down
-    xb0 = max(x0 + xm[2], X + o["pp"][2]) - 0.64
+    # tie XMON's ring down, from the top band of XMIN's ring to the bottom band of XMON's
     xb1 = min(x0 + xm[2], X + o["pp"][2]) - 0.14
+    xb0 = xb1 - 0.5
     box(top, MET[1], xb0, y0 + xm[3] - 0.5, xb1, Y + 0.5)
 
     # tie the two VDDL rings

@@ -299,3 +299,59 @@ not kept.
     half of VDDL while VDDL passed 0.45 to 0.55 V, where neither the thin-oxide inverters nor
     the standard cell that OUT drives switch cleanly. The power decks count a false high only
     while VDDL is above 0.6 V, half its nominal value.
+45. **Mismatch broke the ready block's comparison.** With the sink built of 0.5u/2u units and fed
+    by I_r less a bleed of half of it, 3 of 16 mismatch samples (seeds 1 to 8 at ss_cold and
+    ff_hot, benches/blocks/ready_level.sp) never released at VTH 2.5 V with VDDH up to 3.2 V.
+    The subtraction doubles the relative spread of the sink's input, and the small units add
+    about 20 % of their own, so the sink stood at about the pull-up. Fix: a bleed of about a
+    fifth of I_r, 1u/2u mirror units, a sink of 3 times the pull-up while ready and of 2.5 times
+    the pull-up and its hysteresis while not. All 16 samples then released, at 2.66 to 2.82 V
+    (ss_cold) and 2.77 to 2.91 V (ff_hot).
+46. **Long devices do not ratio by their W/L.** The replica's source XRT (2u/8u) was meant to
+    carry I0/16 against the 8u/2u unit sink and carried I0/8.8 at tt (5.45 against 47.9 nA),
+    and the 1u/8u bleed carried I0/20. The sink's ratio to the pull-up was then 6.3 where 3
+    was meant, which moved the release by about 0.1 V. Fix: the sizes were set from the
+    devices' measured currents in a static run at each corner.
+47. **The ready block let go before the path had settled.** With both rails coming up together,
+    and again 30 us after both had gone, the replica was ready while PB was still rising from
+    the charge it had kept and the gain stage's sink was not yet on, and OUT read high for up
+    to 0.9 us (ff_hot). Fix: the release delay D, an NB sink letting down a 30 fF MIM capacitor
+    tied to VDDL, so that D also starts high whenever VDDL comes up.
+48. **The sink's gate followed a fast VDDH fall too slowly.** With the matched sink of note 45,
+    RC fell only through its bleed, and the copy at VTH 2.5 V read high for 0.25 us when VDDH
+    fell in 10 us at ss_cold. Fix: a 4 fF MIM capacitor from LT to RC, which pulls RC down as LT
+    falls. With it the 300 mV VDDH steps of the step bench still gave 0 wrong flags at every
+    corner.
+49. **The drawn HOLD node was too slow for a fast VDDH fall.** In the first extracted sign-off
+    run of the ready block (tree of 18d31fa), power_false_high read 0.48 us at tt and 6.53 us at
+    ss_cold: with VDDH falling from 3.0 V to 0 in 10 us, the copy at VTH 2.5 V with VIN 60 mV
+    below read high from 153.9 to 156.4 us, where the schematic had read nothing. HOLD's riser
+    ran 54 um, from XRSH in the sink ring to XI1N at the top of the cell, beside RN's riser for
+    17 um, and the extraction gave it 12 fF of wiring: 3.5 fF to VDDL, 2.4 fF to VSS and 2.8 fF
+    to RN, which the first inverter's gain turns into a Miller plateau of about 2.5 us at a
+    pull-up of about 1 nA. Scaling those capacitances in a copy of the extracted netlist
+    (scratch runs of the power deck at ss_cold) showed that the drawing and the first stage
+    had to change together. Fix: XI1N moved beside XRSH in a corner that the sink ring's
+    ThickGateOx leaves open, XLK onto HOLD's rail at the foot of the VDDL ring, and RN onto a
+    Metal4 riser 1.7 um off HOLD's, so that HOLD's riser ends at the VDDL ring (5.5 fF of
+    wiring, 0.2 fF to RN); the first stage against one I_pu unit in place of a CMOS inverter,
+    which trips about 0.06 V lower and puts no PMOS gate on HOLD; XI1N 0.6 um wide; XCF 3u × 3u.
+    A 4u × 4u XCF was tried and let the 300 mV steps of the step bench through (3 wrong flags at
+    each corner in the scratch runs).
+50. **OUT rose while VDDL passed 0.6 V at ss_cold, extracted.** In the same run OUT read VDDL
+    for one time step at VDDL 0.61 V, in every copy, while VDDH was still 0. X follows VDDL up
+    through 1.65 fF of wiring and the half-latch PMOS's gate, and RDYB, from thick-oxide
+    inverters that cannot drive below about 0.7 V, floated at half of VDDL, so XMH held X
+    too weakly. Fix: an 18 fF MIM capacitor XCB from VDDL to RDYB, so that RDYB follows VDDL up
+    and XMH holds X from about 0.5 V of VDDL.
+51. **The first stage's slow RN edge stopped the kit's models at the release.** With XI1N
+    against one I_pu unit, RN rises in microseconds, and in the sign-off run of that design the
+    soa bench at tt (VDDH 3.6 V, VDDL 1.32 V, nine copies) stopped on 'timestep too small' at 12
+    of the runner's 14 attempts, at the releases at about 30 and 130 us and at the VIN step at
+    250 us. On a 140 us cut of that deck at tt, run at twelve maximum steps (scratch runs on the
+    extracted netlist), 9 of 12 runs stopped as drawn; 5 with XDP, the thin-oxide PMOS on RN,
+    made thick-oxide; 3 with that and XMH, the minimum-length hold on RDYB, 0.5 um long. Sharper
+    release edges did not help: a feedback NMOS on D from RDY gave 10 and 12 of 12, leaving XCB
+    out 11 of 12, and a larger XCB 7. Fix: XDP thick-oxide at 0.5u/0.5u and XMH 0.5 um long.
+    The thick-oxide XDP sets D about 0.2 us later on a fast VDDH fall at ss_cold, which leaves
+    the hold about 0.4 us ahead of OUT's rise there, against 0.55 us before.
