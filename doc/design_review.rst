@@ -34,12 +34,24 @@ Runs named in the table:
        run at each corner and six faults. SIGNOFF PASS: every row met, five faults caught. The sixth fault, a slip of the
        layout alone, belongs to the layout configuration, whose run at commit 1b081e2 passed with
        it caught.
+   * - S5
+     - The same on the tree of commit c84b7e2, 2026-12-24: extracted, with the ready block, the
+       five power decks and the step deck. The spec stage passed 27 of 27 rows in 891 s, and
+       each of the six faults of this configuration was caught in its own run. The run was then
+       stopped before its verdict: beside the faults, signoff had started a single-threaded run
+       of the whole spec on a copy of the tree, after the tree had been committed during the
+       run; it had done 146 of the 205 trip runs in 17 minutes when stopped. The verdict of the same design is CI's (timing
+       table). The layout configuration's run at the same commit gave SIGNOFF PASS, with
+       da_riser_via caught.
    * - B
      - Block benches through ``python3 tools/spicerun.py CORNER benches/blocks/DECK.sp`` at
        commit cd7e58f, 2026-12-23 (logs read, not kept).
    * - X
      - ``make crossings`` (tools/crossings.py) at commit 60456e5, 2026-12-24: each block's
        shortest bench at the four crossings of the operating range.
+   * - RX
+     - benches/blocks/ready_level.sp through ``python3 tools/spicerun.py`` at each crossing, on
+       the schematic at commit c84b7e2, 2026-12-24 (logs read, not kept).
    * - W
      - ``make sweep`` at commit 60456e5, 2026-12-24: the long VIN sweep by plain ngspice
        at the three corners.
@@ -189,7 +201,9 @@ Review of the first landing
      - Three recorded attempts at the cause (failures, item 21): the stops follow the lv
        devices' PSP gate-current term. Not removed, since it is the kit's physics; the runner's
        retries stay and no tolerance is loosened.
-     - First-attempt share: 192 of 224 runs (S2), 195 of 227 (S3), 197 of 230 (S4).
+     - First-attempt share: 192 of 224 runs (S2), 195 of 227 (S3), 197 of 230 (S4), 181 of 248
+       (S5, with the power decks; the last six of the runner's fourteen attempts came with them,
+       and one run finished at the eighth). Failure notes 40 and 51 give the ready block's share.
    * - L3
      - The range between the locked corners (slow at 3.6 V and 70 C, fast at 3.0 V and 0 C) is
        never simulated.
@@ -227,6 +241,31 @@ Review of the layout, model, logic and datasheet landings
      - Severity
      - Fix, or the reason for none
      - Test or run, with its result
+   * - M1
+     - With VDDL up and VDDH absent for 200 us, VIN 60 mV either side of VTH 1.75 V, OUT read
+       high in both copies at tt, ss_cold and ff_hot, extracted: X was held at VDDL by lv
+       leakage.
+     - high
+     - The ready block (cells/icefall_ready.sp): RDY from a replica of the pair's VTH side with
+       a witness device, its sink against a pull-up from PB on HOLD. While RDY is low, RDYB
+       holds X low through XMH and switches I_pu off through XMSW in the shift block; an 18 fF
+       MIM capacitor makes RDYB follow VDDL up while VDDL is too low for the thick-oxide
+       inverters.
+     - S5: power_false_high 0 us at every corner (the power deck holds VDDH absent for 200 us
+       with VDDL up, at VTH 1.0 and 2.5 V); vddh_off_low 2.30 / 3.30 / 1.73 us (tt / ss_cold /
+       ff_hot, limit 20 us). Fault hold_unwired.patch (RDYB not wired to the shift) gives
+       2,575 to 3,848 us of false high and is caught.
+   * - M2
+     - Both rails ramping together in 10 us, VIN 80 mV below VTH 2.5 V, ss_cold, extracted: OUT
+       above VDDL/2 from 6.1 to 11.9 us, since PB starts at 0 V and I_pu is fully on before NB
+       and the sink come up.
+     - high
+     - As M1, with I_pu off in series while RDY is low, and a release delay D (an NB sink into a
+       30 fF MIM capacitor to VDDL) so that PB and the gain stage settle before X is let go.
+     - S5: power_false_high 0 us at every corner over the power_both deck (both rails in 10 us,
+       twice), power_order (VDDH first, and a 20 us dip) and power_slow (1 ms ramps in both
+       orders); power_valid 27.9 / 38.0 / 20.0 us (limit 50 us). The datasheet's section "Power
+       states" gives each sequence at each corner.
    * - M3
      - A long sweep of VIN (0 to 3.2 V over 1.6 ms, plain ngspice, extracted) stops on
        'timestep too small' at the trip at tt and at ff, 3.0 V, 0 C, at 2 us and at 1 us
@@ -265,6 +304,33 @@ Review of the layout, model, logic and datasheet landings
        model_hysteresis 27.84 / 26.16 / 31.14 mV; pair_diode_dummy caught by model_hysteresis
        (67.0 to 83.6 mV); da_riser_via caught by lvs in the layout run at 1b081e2 (40 nets in
        the layout, 39 in the schematic). X: every block works at every crossing.
+
+Review of the power-states plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, with its result
+   * - P3
+     - A ready signal from NB is blind to the signal path: the bias runs from VDDH of about
+       1.2 V while the pair needs about VIN + 0.5 V, so a 1 ms ramp at VTH 2.5 V would release X
+       for hundreds of microseconds too early, a brown-out held at 2 V leaves OUT arbitrary, and a
+       comparator that never recovers scores 0 on both false high and off-low.
+     - medium
+     - RDY from the path's own condition: a replica of the VTH side at a 32nd of the pair's density
+       and twice the loads' runs out of headroom before the pair, a witness takes its current, and the release waits a further 5 to
+       10 us on D. The power_hold deck holds VDDH at 1.5, 2.0, 2.5 and 2.9 V, rising and
+       falling; power_valid is 1e6 when OUT is never right; off_low has no figure unless OUT was
+       high before the fall.
+     - S5: power_false_high 0 us at every corner, power_hold included; power_valid 27.9 / 38.0
+       / 20.0 us; vddh_off_low 2.30 / 3.30 / 1.73 us; vddh_step 0 at every corner. The release at
+       each crossing is in the table below (ready_level).
 
 Crossings
 ---------
@@ -336,6 +402,42 @@ ss_cold (33.85 nA), so I_pu is low, and a higher VDDL lengthens t_shift (C_X·VD
 I_pu). The stretch
 row gates nothing, so the case is listed in signoff/pending and not mended.
 
+The ready block was run at the same crossings on the schematic at commit c84b7e2
+(benches/blocks/ready_level.sp through tools/spicerun.py with each crossing's overrides, run RX,
+logs read, not kept). VDDH rises 1.2 V in 1 ms, and the figure is VDDH where RDYB last falls
+through VDDL/2, with VIN 60 mV below VTH. With VTH 2.5 V the block must let go below VDDH 3.0 V,
+the bottom of the range, and hold until the pair has headroom.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Crossing
+     - Release with VTH 1.0 V
+     - Release with VTH 2.5 V
+   * - X1, VDDL 1.08 V
+     - 1.851 V
+     - 2.753 V
+   * - X1, VDDL 1.32 V
+     - 1.853 V
+     - 2.756 V
+   * - X2, VDDL 1.08 V
+     - 1.561 V
+     - 2.749 V
+   * - X2, VDDL 1.32 V
+     - 1.570 V
+     - 2.755 V
+   * - X3
+     - 1.565 V
+     - 2.843 V
+   * - X4
+     - 1.582 V
+     - 2.837 V
+
+Every crossing lets go between 2.75 and 2.84 V with VTH 2.5 V, inside the range's 3.0 V, and at
+the three locked corners the model bench of S5 read 2.78 / 2.75 / 2.84 V (tt / ss_cold /
+ff_hot). With VTH 1.0 V it lets go at 1.56 to 1.85 V, above the pair's need of about VIN + 0.5 V.
+
 Timing
 ------
 
@@ -375,6 +477,10 @@ Timing
        passed, both configurations SIGNOFF PASS, six faults caught, exit 0)
      - 8 cores
      - 10 min 47 s
+   * - S5, with the ready block, the power and step benches and seven faults (spec stage; the
+       faults' own runs took about 4 min beside it; stopped before its verdict, see Runs)
+     - 8 cores
+     - 14 min 51 s
 
 CI misses the 10-minute aim by about one minute (the specification aims at 30). The seven decide
 runs of the new rows take 27 to 160 s each with their retries, and the receiver flow's
@@ -385,8 +491,8 @@ runs of the specification's rows, so it ends the run alone, for half a minute to
 Findings not yet built
 ----------------------
 
-The review of the last landings also found that OUT reads high while VDDH is absent (M1), that
-OUT pulses high at power-up (M2) and that the offset's sigma differs between schematic and
-extraction (M5); the review of the power-states plan found P1 to P5, and that of the second
-range Q1 to Q4. Each gets its row here when its work is built (signoff/pending lists the parts
-of the specification that are not built).
+The review of the last landings also found that the offset's sigma differs between schematic and
+extraction (M5); the review of the power-states plan found P1, P2, P4 and P5, which belong to
+standby and accuracy, and the reviews of the second range Q1 to Q4 and T1 to T4. Each gets its
+row here when its work is built (signoff/pending lists the parts of the specification that are
+not built).

@@ -24,6 +24,8 @@ row's figures and how each block works.
         │ NB     └──▲─────────▲────┘  └───────────────┘  └─────────────┘
         └──► gain, shift (hv sinks)
        VIN ─ Rs ────┘         └──── Rs ─ VTH
+  ready: replica of the pair's VTH side on LT, sink against a PB pull-up ──RDYB──► shift
+         (RDYB high holds X low and switches I_pu off)
 ```
 
 ## Blocks
@@ -38,12 +40,12 @@ ratio of the bias current I0, taken through unit hv NMOS sinks on NB.
 | gain | cells/icefall_gain.sp | hv PMOS mirror of the DB load diode into an hv NMOS mirror that ends in the sink on VG | a standing current of I0/32 in the mirror diode |
 | shift | cells/icefall_shift.sp | hv NMOS shield (gate at VDDL) from VG to X, X pulled up by an lv PMOS current, half-latch with a keeper whose current NB limits | I_pu = 0.625·I0 (21.6 nA at ss_cold in the block run of benches/blocks/shift_tshift.sp at commit cd7e58f) |
 | out | cells/icefall_out.sp | lv inverter driving one `sg13g2_inv_1` | sized for edges of a few ns into about 3 fF |
-| ready | cells/icefall_ready.sp | RDY from a replica of the pair's VTH side on LT, with a witness device that takes the replica's current as its headroom goes; the replica's sink beats a pull-up mirrored from PB only while the pair has headroom and the shield passes; a release delay on a MIM capacitor. RDYB holds X low and switches I_pu off in the shift block | the pair keeps 0.06 to 0.08 V of headroom at the release (slow VDDH ramps, VTH 2.5 V), VDDH 2.74 V at ss_cold and 2.84 V at ff_hot; 4.4 nA from VDDL at tt, 8.3 nA at ff_hot |
+| ready | cells/icefall_ready.sp | RDY from a replica of the pair's VTH side on LT, with a witness device that takes the replica's current as its headroom goes; the replica's sink beats a pull-up mirrored from PB on node HOLD only while the pair has headroom and the shield passes; a first stage against one I_pu unit, drawn beside the shield so that HOLD stays short; a release delay on a MIM capacitor. RDYB holds X low and switches I_pu off in the shift block | released at VDDH 2.78 / 2.75 / 2.84 V with VTH 2.5 V and 1.51 / 1.86 / 1.57 V with VTH 1.0 V (tt / ss_cold / ff_hot, slow VDDH ramps, schematic, in the model bench of run S5); 3.1 to 11.4 nA more from VDDL (see Results) |
 | top | cells/icefall_sense.sp | `.subckt icefall_sense VIN VTH OUT VDDH VDDL VSS`, wires the six blocks | |
 
 ## Layout, model and receiver logic
 
-The layout is drawn by `make layout` from the kit's PCells (79.2 x 104.9 um). The input pair is
+The layout is drawn by `make layout` from the kit's PCells (87.8 x 104.9 um, 9,205 um²). The input pair is
 common-centroid with dummies, and every hv group sits in a guard ring.
 
 ![layout](doc/layout.png)
@@ -94,45 +96,57 @@ are kept in the review table, [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-Figures of `signoff run signoff/icefall_sense.toml -v` on 2026-12-24 at commit 3db1652 (10 min
-43 s on 8 cores), verdict SIGNOFF PASS with every row met and every fault caught. The comparator
-was drawn by `make layout` at that commit and extracted by signoff with wiring capacitance, and
-the model was fitted in the same run at each corner. Each worst case is
-taken over the corners tt, ss_cold and ff_hot and the row's conditions. The schematic column is
-the first landing's sign-off run at commit cd7e58f. The datasheet gives every row at every
-corner.
+Figures of `signoff run signoff/icefall_sense.toml -v` on 2026-12-24 on the tree of commit
+c84b7e2 (run S5 of the [review table](doc/design_review.rst), its spec stage 891 s on 8 cores):
+every row met at every corner and every fault caught. That run was stopped before its verdict
+line (the review table says why), so the verdict of this design is that of CI on a clean clone, in
+the review table's timing. The comparator was drawn by `make layout` at that commit and extracted by
+signoff with wiring capacitance, and the model was fitted in the same run at each corner. Each
+worst case is taken over the corners tt, ss_cold and ff_hot and the row's conditions. The last
+figure column is the same run at commit 3db1652 (S4), before the ready block. The datasheet gives
+every row at every corner.
 
-| row | limit | tt, extracted | worst, extracted | where | worst, schematic | status |
+| row | limit | tt, extracted | worst, extracted | where | worst at 3db1652 | status |
 |---|---|---|---|---|---|---|
-| supply_current (tt only) | ≤ 1.0 uA (stretch ≤ 0.6) | 0.270 uA | 0.270 uA | tt | 0.270 uA | met, stretch met |
-| offset, mean ± 3σ of 30 fixed-seed samples | within ±18 mV | −8.89 to 10.05 mV | 10.05 mV | tt, VTH 1.0 V | 5.62 mV | met |
-| hysteresis | 15 to 45 mV | 27.03 to 29.05 mV | 25.28 mV (greatest 32.31 mV, ff_hot) | ss_cold, VTH 2.5 V | 24.95 mV | met |
-| delay at 50 mV overdrive | ≤ 5 us (stretch ≤ 2) | 1.39 us | 1.83 us | ss_cold, VTH 1.0 V | 1.55 us | met, stretch met |
+| supply_current (tt only) | ≤ 1.0 uA (stretch ≤ 0.6) | 0.286 uA | 0.286 uA | tt | 0.270 uA | met, stretch met |
+| offset, mean ± 3σ of 30 fixed-seed samples | within ±18 mV | −9.05 to 8.39 mV | −9.11 mV | ss_cold, VTH 1.0 V | 10.05 mV | met |
+| hysteresis | 15 to 45 mV | 27.04 to 28.96 mV | 25.11 mV (greatest 32.33 mV, ff_hot) | ss_cold, VTH 2.5 V | 25.28 mV (32.31 mV) | met |
+| delay at 50 mV overdrive | ≤ 5 us (stretch ≤ 2) | 1.41 us | 1.87 us | ss_cold, VTH 1.0 V | 1.83 us | met, stretch met |
 | decisions at ±60 mV, ss_cold, 0 and 70 °C | 0 wrong of 21 | – | 0 | ss_cold | 0 | met |
-| function_typical (decide bench at tt) | 0 wrong of 21 | 0 | 0 | tt | – | met |
-| function_corners (decide bench at every corner) | 0 wrong of 21 | 0 | 0 | every corner | – | met |
-| startup, valid output after VDDH ramp | ≤ 200 us | 8.91 us | 10.45 us | ss_cold | 10.3 us | met |
-| soa, terminal voltage over rating at VDDH 3.6 V | ≤ 1.0 | 0.955 | 0.9685 | ss_cold | 0.968 | met |
-| model_trips | ≤ 5 mV | 0.155 mV | 0.421 mV | ss_cold | – | met |
+| function_typical (decide bench at tt) | 0 wrong of 21 | 0 | 0 | tt | 0 | met |
+| function_corners (decide bench at every corner) | 0 wrong of 21 | 0 | 0 | every corner | 0 | met |
+| startup, valid output after VDDH ramp | ≤ 200 us | 23.3 us | 24.8 us | ss_cold | 10.45 us | met |
+| soa, terminal voltage over rating at VDDH 3.6 V | ≤ 1.0 | 0.944 | 0.9585 | ss_cold | 0.9685 | met |
+| model_trips | ≤ 5 mV | 0.194 mV | 0.403 mV | ss_cold | 0.421 mV | met |
 
-The schematic's offset sigma was low for a cause not found ([failures](doc/failures.md), item
-28). The comparator's figures are the same, to the digits printed, as those of the layout's
-first sign-off run at commit 532525b, since the design has not changed. The previous
-sign-off run (commit 17644d6, with the model's cards read from model/params.inc) gave
-model_trips 0.162 / 0.418 / 0.337 mV against 0.155 / 0.421 / 0.361 mV here (tt / ss_cold /
-ff_hot).
+Four locked figures moved by more than numerical noise, each for a reason of the ready block.
+Startup now waits for the ready block's release, whose delay D holds X for 5 to 10 us after the
+replica has headroom: 17.5 to 24.8 us against 8.7 to 10.5 us, still an eighth of the limit. The
+supply current gained the replica's I_r from VDDH and the ready block's pull-up from VDDL
+(0.270 to 0.286 uA at tt, 0.468 to 0.495 uA at ff_hot). The delay gained 0.03 us at ss_cold from
+XMSW, the switch in series with I_pu. The soa row's worst fell from 0.9685 to 0.9585 (now an hv
+NMOS's gate to drain, 3.163 V of 3.3 V, at ss_cold); the change was not traced. Hysteresis
+(25.11 against 25.28 mV), offset (9.11 against 10.05 mV, the same 30 seeds) and model_trips
+(0.403 against 0.421 mV) moved by less than 1 mV, after the layout was redrawn around the ready
+block; these moves were not traced either. The ready block and its hold raise VDDL's idle current by 4.5 to 4.7 nA at
+tt, 3.1 to 3.2 nA at ss_cold and 8.6 nA (OUT low) to 11.4 nA (OUT high) at ff_hot, against the
+idd curve of commit 17644d6; the last is over the 10 nA budget and is listed in signoff/pending.
 
 The project's own rows, from the same run, extracted:
 
 | row | what it holds | limit | figure |
 |---|---|---|---|
 | decisions_high_vddl | wrong flags with VDDL at 1.32 V on the slow corner (second review, case 1) | 0 | 0 |
-| vin0_margin | off-side pair drain below VDDH with VIN at 0 V, VDDH 3.6 V (second review, case 2) | ≥ 0.3 V | 0.404 V least (ss_cold) |
-| supply_current_corners | supply current at every corner (review L4) | ≤ 1.0 uA | 0.270 / 0.181 / 0.468 uA (tt / ss_cold / ff_hot) |
-| hysteresis_mismatch | hysteresis of each of 30 mismatch samples at every corner, VTH 1.0 and 2.5 V (L5) | 15 to 45 mV | 19.40 to 36.04 mV |
-| hysteresis_range | hysteresis on the slow and fast process at VDDH 3.0 and 3.6 V, 0 and 70 °C (L3) | 15 to 45 mV | 24.19 to 33.27 mV |
-| soa_inputs | VIN and VTH at the absolute maximum of 3.2 V, with VDDH up and while it is 0 (L6) | ≤ 1.0 | 0.9705 at every corner |
-| model_hysteresis | the hysteresis that the model is fitted to at VTH 1.75 V, at each corner | 15 to 45 mV | 27.84 / 26.16 / 31.14 mV (tt / ss_cold / ff_hot) |
+| vin0_margin | off-side pair drain below VDDH with VIN at 0 V, VDDH 3.6 V (second review, case 2) | ≥ 0.3 V | 0.437 V least (ss_cold) |
+| supply_current_corners | supply current at every corner (review L4) | ≤ 1.0 uA | 0.286 / 0.192 / 0.495 uA (tt / ss_cold / ff_hot) |
+| hysteresis_mismatch | hysteresis of each of 30 mismatch samples at every corner, VTH 1.0 and 2.5 V (L5) | 15 to 45 mV | 21.29 to 37.44 mV |
+| hysteresis_range | hysteresis on the slow and fast process at VDDH 3.0 and 3.6 V, 0 and 70 °C (L3) | 15 to 45 mV | 24.54 to 33.28 mV |
+| soa_inputs | VIN and VTH at the absolute maximum of 3.2 V, with VDDH up and while it is 0 (L6) | ≤ 1.0 | 0.9719 to 0.9722 |
+| model_hysteresis | the hysteresis that the model is fitted to at VTH 1.75 V, at each corner | 15 to 45 mV | 27.84 / 26.17 / 31.14 mV (tt / ss_cold / ff_hot) |
+| power_false_high | time OUT is above VDDL/2 with VIN 60 mV below VTH 1.0 or 2.5 V, summed over five decks of rail sequences (review M1, M2, P3) | 0 us | 0 at every corner |
+| power_valid | from the later rail reaching its range to OUT right on both sides, the worst sequence (P3) | ≤ 50 us | 27.9 / 38.0 / 20.0 us (tt / ss_cold / ff_hot) |
+| vddh_off_low | from VDDH starting to fall in 10 us to OUT low, VIN above VTH (M1) | ≤ 20 us | 2.30 / 3.30 / 1.73 us |
+| vddh_step | OUT's excursions to the wrong side on 300 mV VDDH steps in 10 ns, VIN 30 mV either side of 1.75 V | 0 | 0 at every corner |
 | rx_failures | the receiver's bench | 0 | 0 of 140,155 compared values |
 | rx_setup_slack | worst setup slack at 50 MHz, slow and fast libraries (the 2 ns bound on sense_i) | ≥ 0 ns | 1.7166 ns |
 | rx_hold_slack | worst hold slack | ≥ 0 ns | 0.1191 ns |
@@ -151,18 +165,20 @@ and belongs to the layout's configuration.
 | pair_diode_dummy.patch | one diode load finger a side wired as a dummy, alpha 3 in place of 1.5 | model_hysteresis, on the fitted model | 67.0 to 83.6 mV |
 | rx_single_sync.patch | the synchroniser's second flop dropped | rx_failures | 5,884 failures |
 | rx_no_clear.patch | the rise event's clear dropped | rx_failures | 43,209 failures |
-| da_riser_via.patch | the via landing DA's outer riser on its gate track left out of the layout | lvs of the layout's configuration | 40 nets in the layout against 39 |
+| hold_unwired.patch | the shift's RDYB input tied to VSS in the schematic and the drawing, so nothing holds X or switches I_pu | power_false_high | 2,575 to 3,848 us of false high |
+| da_riser_via.patch | the via landing DA's outer riser on its gate track left out of the layout | lvs of the layout's configuration | 52 nets in the layout against 51 |
 
 The layout's own configuration, `signoff run signoff/icefall_sense_layout.toml` (kind analog),
-gave SIGNOFF PASS on 2026-12-24 at commit 1b081e2 (21 s, with its fault), after passing on
-2026-12-23 at commit 532525b and on 2026-12-24 at commit 17644d6.
+gave SIGNOFF PASS on 2026-12-24 at commit c84b7e2 (under a minute, with its fault), after passing
+at commits 532525b, 17644d6 and 1b081e2.
 
 | check | result |
 |---|---|
 | drc (the kit's KLayout deck) | no violation |
-| lvs (Magic and netgen) | 87 devices and 6 ports match |
-| pex | capacitance, 434 fF of wiring |
-| hysteresis_drawn (15 to 45 mV) | 25.94 mV worst, VTH 1.75 V |
+| lvs (Magic and netgen) | 116 devices and 6 ports match |
+| pex | capacitance, 537.6 fF of wiring |
+| hysteresis_drawn (15 to 45 mV) | 26.22 mV worst, VTH 1.75 V |
+| area (at most 15,000 um²) | 9,205 um² |
 
 ## Tools it needs
 
@@ -197,8 +213,8 @@ and the project writes no check of what signoff checks.
 
 | folder | contents |
 |---|---|
-| cells/ | the seven subcircuits |
-| layout/ | the layout script (icefall_sense.py), its regions (bias.py, pair.py, shift.py) and the shared drawing code (kit.py) |
+| cells/ | the seven subcircuits (six blocks and the top) |
+| layout/ | the layout script (icefall_sense.py), its regions (bias.py, pair.py, shift.py, ready.py) and the shared drawing code (kit.py) |
 | benches/ | one deck a row, delay_od.sp for the delay curve and sweep.sp for the long sweep |
 | benches/blocks/ | block benches, which are not rows and run one corner at a time through tools/spicerun.py |
 | model/ | the Verilog-A model, fit.py and the generated model/params.inc |
