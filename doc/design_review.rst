@@ -263,8 +263,8 @@ Review of the layout, model, logic and datasheet landings
      - As M1, with I_pu off in series while RDY is low, and a release delay D (an NB sink into a
        30 fF MIM capacitor to VDDL) so that PB and the gain stage settle before X is let go.
      - S5: power_false_high 0 us at every corner over the power_both deck (both rails in 10 us,
-       twice), power_order (VDDH first, and a 20 us dip) and power_slow (1 ms ramps in both
-       orders); power_valid 27.9 / 38.0 / 20.0 us (limit 50 us). The datasheet's section "Power
+       twice), power_order (VDDH first, and a 20 us dip) and power_slow and power_slow_h (1 ms ramps in
+       either order); power_valid 27.9 / 38.0 / 20.0 us (limit 50 us). The datasheet's section "Power
        states" gives each sequence at each corner.
    * - M3
      - A long sweep of VIN (0 to 3.2 V over 1.6 ms, plain ngspice, extracted) stops on

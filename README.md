@@ -143,7 +143,7 @@ The project's own rows, from the same run, extracted:
 | hysteresis_range | hysteresis on the slow and fast process at VDDH 3.0 and 3.6 V, 0 and 70 °C (L3) | 15 to 45 mV | 24.54 to 33.28 mV |
 | soa_inputs | VIN and VTH at the absolute maximum of 3.2 V, with VDDH up and while it is 0 (L6) | ≤ 1.0 | 0.9719 to 0.9722 |
 | model_hysteresis | the hysteresis that the model is fitted to at VTH 1.75 V, at each corner | 15 to 45 mV | 27.84 / 26.17 / 31.14 mV (tt / ss_cold / ff_hot) |
-| power_false_high | time OUT is above VDDL/2 with VIN 60 mV below VTH 1.0 or 2.5 V, summed over five decks of rail sequences (review M1, M2, P3) | 0 us | 0 at every corner |
+| power_false_high | time OUT is above VDDL/2 with VIN 60 mV below VTH 1.0 or 2.5 V, summed over six decks of rail sequences (review M1, M2, P3) | 0 us | 0 at every corner |
 | power_valid | from the later rail reaching its range to OUT right on both sides, the worst sequence (P3) | ≤ 50 us | 27.9 / 38.0 / 20.0 us (tt / ss_cold / ff_hot) |
 | vddh_off_low | from VDDH starting to fall in 10 us to OUT low, VIN above VTH (M1) | ≤ 20 us | 2.30 / 3.30 / 1.73 us |
 | vddh_step | OUT's excursions to the wrong side on 300 mV VDDH steps in 10 ns, VIN 30 mV either side of 1.75 V | 0 | 0 at every corner |

@@ -200,13 +200,16 @@ is above 0.6 V (failure note 44). "OUT right" counts from the later rail reachin
 | VDDH dips to 0 for 20 us | power_order | OUT right after | 17.0 us | 25.2 us | 11.2 us |
 | both rails in 10 us | power_both | OUT right after | 20.0 us | 20.4 us | 14.7 us |
 | both rails off for 30 us, then in 10 us | power_both | OUT right after | 5.8 us | 12.0 us | 14.6 us |
-| each rail in 1 ms, both orders | power_slow | OUT high while VIN is below | 0 | 0 | 0 |
+| each rail in 1 ms, both orders | power_slow, power_slow_h | OUT high while VIN is below | 0 | 0 | 0 |
 | VDDH held at 1.5, 2.0, 2.5 and 2.9 V, rising and falling | power_hold | OUT high while VIN is below | 0 | 0 | 0 |
 | VDDH steps of 300 mV in 10 ns, VIN 30 mV either side of 1.75 V | step | OUT past VDDL/2 on the wrong side | 0 | 0 | 0 |
 
-From the sign-off run (rows power_false_high, the sum of the five decks' figures; power_valid,
-the worst; vddh_off_low; vddh_step). Below VDDL of about 0.6 V neither the thin-oxide inverters
-nor the standard cell that OUT drives switch cleanly, and OUT may sit near half of VDDL there.
+From the sign-off run (rows power_false_high, the sum of the decks' figures; power_valid,
+the worst; vddh_off_low; vddh_step). In that run the two 1 ms orders were one deck of eight
+copies; they were split into power_slow and power_slow_h afterwards, with the same copies and
+measures, because the one deck ran up to 440 s with its retries at ss_cold. Below VDDL of
+about 0.6 V neither the thin-oxide inverters nor the standard cell that OUT drives switch
+cleanly, and OUT may sit near half of VDDL there.
 The slowest case is VDDH coming back after an absence: PB then starts near VDDL and the ready
 block's first stage, whose load follows PB, lets go only as the pull-up's mirror settles. The
 power-sequence plot under "Main curves" shows the power deck at ss_cold.
