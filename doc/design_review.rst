@@ -481,12 +481,25 @@ Timing
        faults' own runs took about 4 min beside it; stopped before its verdict, see Runs)
      - 8 cores
      - 14 min 51 s
+   * - CI on a clean clone of 1f5cf0f with nothing beside it and an empty HOME (pytest 95
+       passed, both configurations SIGNOFF PASS, seven faults caught, exit 0; the spec stage
+       827 s, the faults 225 s)
+     - 8 cores
+     - 18 min 16 s
+   * - CI on a clean clone of 1d67177, with the 1 ms ramps split into two decks (pytest 95
+       passed, both configurations SIGNOFF PASS, seven faults caught, exit 0; the spec stage
+       631 s, the faults 210 s; every row's figures as in S5)
+     - 8 cores
+     - 14 min 43 s
 
-CI misses the 10-minute aim by about one minute (the specification aims at 30). The seven decide
-runs of the new rows take 27 to 160 s each with their retries, and the receiver flow's
-single-threaded KLayout DRC brings its bench to about 185 s; signoff starts that bench after the
-runs of the specification's rows, so it ends the run alone, for half a minute to a minute
-(failures, item 38). No run was timed on a 2-core machine.
+CI misses the 10-minute aim by 4 min 43 s (the specification aims at 30); it took 10 min 47 s
+before the ready block. The spec stage now takes 631 s: the power bench adds six decks at every
+corner, and the runs that needed more than one attempt grew from 33 of 230 in S4 to 67 of 248
+in S5 (failure notes 40 and 51), so the soa, startup and decide benches, which run
+every copy through the ready block's release, take 260 to 365 s each with their retries. The
+faults take 210 s after it, header_shorted the longest. With the 1 ms ramps split into two decks the
+next CI run was 3.5 minutes shorter; the rest waits on the stops themselves. No run was timed on a 2-core
+machine.
 
 Findings not yet built
 ----------------------

@@ -786,6 +786,7 @@ the shortest of them at the crossings of the operating range that the corners do
 | pair_stress | pair, gain | VIN at 0 V with VDDH up, then wide input differences, and the largest voltage across any hv gate |
 | shift_tshift | shift, out | t_shift and the currents that each edge fights, with the sink stepped off, on and off |
 | shift_power | shift, out | VDDL arriving late, VDDL dipping, and NB restarting with X latched high |
+| ready_level | the whole comparator | the ready block's release on slow VDDH ramps at VTH 1.0 and 2.5 V, which the model bench fits |
 
 Planted faults in tests/faults/ are patches applied to a copy of the project, and each must turn
 a met row into a missed one. The review table ([design_review.rst](design_review.rst)) lists
@@ -793,8 +794,10 @@ every finding with the run that covers it.
 
 ## Limits of this datasheet
 
-- The corners are the three locked ones and the range row's eight. VDDH steps, as on a laser
-  driver's noisy rail, are not simulated.
+- The corners are the three locked ones and the range row's eight. VDDH steps are simulated as
+  300 mV in 10 ns at VTH 1.75 V only (step bench); other step sizes and thresholds are not.
+- The power states are simulated for the sequences of the power decks, on mean models; no
+  mismatch sample runs them.
 - The offset row is untrimmed, from 30 fixed-seed samples. The samples share their seeds across
   corners.
 - Nothing here was measured on silicon.
