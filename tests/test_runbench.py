@@ -85,6 +85,14 @@ def test_several_decks_refuse_a_figure_twice_or_none():
         runbench.combine([("a", [("false_high_us", 0.0)])], ["false_high_us"], ["valid_us"])
 
 
+def test_several_decks_refuse_a_sum_that_one_deck_leaves_out():
+    # a deck that prints no false_high_us must not count as 0 in the sum
+    results = [("power", [("false_high_us", 0.0), ("valid_us", 12.0)]),
+               ("power_slow", [("valid_us", 30.0)])]
+    with pytest.raises(ValueError, match="deck power_slow printed no false_high_us"):
+        runbench.combine(results, ["false_high_us"], ["valid_us"])
+
+
 def test_figures_of_a_log_skip_comments_and_garble():
     log = "* copy 1: x = 3\nfalse_high_us = 0\nvalid_us = 1.5e1\nvalid_us = n/a\n"
     assert runbench.figures(log) == [("false_high_us", 0.0), ("valid_us", 15.0)]

@@ -152,10 +152,15 @@ def signoff_env():
 
 
 def combine(results, sums, maxes):
-    """Figures of several decks: each name in sums added and each in maxes the largest, over
-    the decks that print it; every other name from one deck only."""
+    """Figures of several decks: each name in sums added over every deck, each of which must
+    print it, and each in maxes the largest over the decks that print it; every other name from
+    one deck only."""
     out, seen = {}, {}
     for deck, figs in results:
+        names = {name for name, _ in figs}
+        for name in sums:
+            if name not in names:
+                raise ValueError(f"deck {deck} printed no {name}, which the sum needs")
         for name, value in figs:
             if name in sums or name in maxes:
                 seen.setdefault(name, []).append(value)
@@ -186,7 +191,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("deck", nargs="+", help="plain ngspice decks, such as benches/idd.sp; several run at once")
     ap.add_argument("--post", help="a command run after the deck, whose figures follow the deck's")
-    ap.add_argument("--sum", default="", help="figures of several decks to add, with commas between")
+    ap.add_argument("--sum", default="", help="figures that every deck prints, to add, with commas between")
     ap.add_argument("--max", default="", help="figures of several decks of which to take the largest")
     a = ap.parse_args()
 
