@@ -49,7 +49,8 @@ XMK1 X   PB K   VDDL sg13_lv_pmos w=0.5u l=8u
 XMSH VG  VDDL X VSS sg13_hv_nmos w=0.6u l=0.6u
 
 * hold X low while RDYB is high; 0.5 um long, since the minimum length on RDYB's slow edge
-* stopped the kit's models more often, and still some 40 times I_pu at ss_cold
+* stopped the kit's models more often (failure note 51); at ss_cold it still carries 13 uA with
+* its gate at VDDL and 1.3 uA at half of VDDL (operating points), against I_pu's 21.6 nA
 XMH  X   RDYB VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 
 * half-latch inverter, short lv NMOS and long lv PMOS for the least leakage

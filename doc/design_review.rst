@@ -52,6 +52,10 @@ Runs named in the table:
    * - RX
      - benches/blocks/ready_level.sp through ``python3 tools/spicerun.py`` at each crossing, on
        the schematic at commit c84b7e2, 2026-12-24 (logs read, not kept).
+   * - RD
+     - benches/power.sp (stopped at 200 us) and benches/step.sp, plain ngspice with the ready
+       block's nodes saved, on the extracted netlist of the CI run at commit 1d67177 (the
+       design of c84b7e2), 2026-12-24, at tt, ss_cold and ff_hot (logs read, not kept).
    * - W
      - ``make sweep`` at commit 60456e5, 2026-12-24: the long VIN sweep by plain ngspice
        at the three corners.
@@ -248,7 +252,7 @@ Review of the layout, model, logic and datasheet landings
      - high
      - The ready block (cells/icefall_ready.sp): RDY from a replica of the pair's VTH side with
        a witness device, its sink against a pull-up from PB on HOLD. While RDY is low, RDYB
-       holds X low through XMH and switches I_pu off through XMSW in the shift block; an 18 fF
+       holds X low through XMH and switches I_pu off through XMSW in the shift block; a 19 fF
        MIM capacitor makes RDYB follow VDDL up while VDDL is too low for the thick-oxide
        inverters.
      - S5: power_false_high 0 us at every corner (the power deck holds VDDH absent for 200 us
@@ -323,9 +327,9 @@ Review of the power-states plan
        for hundreds of microseconds too early, a brown-out held at 2 V leaves OUT arbitrary, and a
        comparator that never recovers scores 0 on both false high and off-low.
      - medium
-     - RDY from the path's own condition: a replica of the VTH side at a 32nd of the pair's density
-       and twice the loads' runs out of headroom before the pair, a witness takes its current, and the release waits a further 5 to
-       10 us on D. The power_hold deck holds VDDH at 1.5, 2.0, 2.5 and 2.9 V, rising and
+     - RDY from the path's own condition: a replica of the VTH side, whose load runs at about
+       four times the density of the pair's diodes, runs out of headroom before the pair, a
+       witness takes its current, and the release waits a further 7 to 15 us on D (run RD). The power_hold deck holds VDDH at 1.5, 2.0, 2.5 and 2.9 V, rising and
        falling; power_valid is 1e6 when OUT is never right; off_low has no figure unless OUT was
        high before the fall.
      - S5: power_false_high 0 us at every corner, power_hold included; power_valid 27.9 / 38.0

@@ -120,7 +120,7 @@ every row at every corner.
 | model_trips | ≤ 5 mV | 0.194 mV | 0.403 mV | ss_cold | 0.421 mV | met |
 
 Four locked figures moved by more than numerical noise, each for a reason of the ready block.
-Startup now waits for the ready block's release, whose delay D holds X for 5 to 10 us after the
+Startup now waits for the ready block's release, whose delay D holds X for 7 to 15 us after the
 replica has headroom: 17.5 to 24.8 us against 8.7 to 10.5 us, still an eighth of the limit. The
 supply current gained the replica's I_r from VDDH and the ready block's pull-up from VDDL
 (0.270 to 0.286 uA at tt, 0.468 to 0.495 uA at ff_hot). The delay gained 0.03 us at ss_cold from

@@ -409,9 +409,10 @@ The ready block decides whether the signal path can decide, and while it cannot,
 low and switches I_pu off, so OUT is low. It works from the path's own condition, not from the
 bias alone: the bias runs from VDDH of about 1.2 V, while the pair needs about VIN + 0.5 V.
 
-A replica of the pair's VTH side carries I_r = I0/16 on LT. XRN has VTH on its gate, as M2 does,
-at a 32nd of M2's current density, and XRP is its load diode at twice the loads' density, so the
-replica runs out of headroom before the pair does. The witness XRW, the size of XRN, has its gate
+A replica of the pair's VTH side carries I_r, about I0/9 (5.45 nA at tt, failure note 46), on
+LT. XRN has VTH on its gate, as M2 does, and M2's total size. XRP, its load diode, runs at about
+four times the current density of the pair's diodes, so the replica runs out of headroom before
+the pair does. The witness XRW, the size of XRN, has its gate
 on VTH and its source on the replica's drain RD. Against XRN it carries
 
     I_W / I_r ≈ exp(−(RD − RS) / UT)
@@ -430,29 +431,37 @@ over the 10 nA budget and is listed in signoff/pending.
 | condition | HOLD | why |
 |---|---|---|
 | VDDH absent | high | no sink current, the PB mirror and the leaker pull up |
-| bias not running (VDDH below about 1.2 to 1.7 V) | high | the leaker wins over leakage-level sinks |
-| pair short of headroom (VDDH below about VTH + 0.25 V) | high | the witness takes the replica's current |
+| bias not running | high | the leaker wins over leakage-level sinks |
+| pair short of headroom | high | the witness takes the replica's current |
 | PB not settled after VDDL comes up | high | the pull-up is boosted with I_pu |
-| VDDL below about 0.7 V | high | the shield does not pass the sink |
+| VDDL below the shield's threshold | high | the shield does not pass the sink |
 | running | low | the sink takes 3 times the pull-up |
 
+On slow VDDH ramps the block lets go at 1.51 / 1.86 / 1.57 V with VTH 1.0 V and at 2.78 / 2.75 /
+2.84 V with VTH 2.5 V (tt / ss_cold / ff_hot, schematic, the model bench of the sign-off run),
+and at the crossings of the range between 2.75 and 2.84 V with VTH 2.5 V (the review table).
+
+The figures below that name run RD come from plain ngspice runs of benches/power.sp (stopped at
+200 us) and benches/step.sp with the ready block's nodes saved, on the extracted netlist of the
+CI run at commit 1d67177 (the design of c84b7e2), logs read and not kept.
+
 HOLD drives the first stage, XI1N against one I_pu unit (XI1P, on PB). RN falls once HOLD
-passes about 0.4 V at ss_cold, and only HOLD's rise from about 10 mV to there stands between
-the sink stopping and the hold. So HOLD is kept short in the drawing: XI1N sits beside the shield
+passes 0.40 V at ss_cold (0.28 V at tt, 0.19 V at ff_hot, run RD), and only HOLD's rise from
+about 10 mV to there stands between the sink stopping and the hold. So HOLD is kept short in the drawing: XI1N sits beside the shield
 XRSH in a corner that the sink ring's ThickGateOx leaves open, RN leaves it on Metal4, and
-HOLD's 5.5 fF of wiring (extracted) meets only the pull-ups at the foot of the VDDL ring
+HOLD's 5.5 fF of wiring (the extraction of the layout configuration at c84b7e2) meets only the pull-ups at the foot of the VDDL ring
 (failure note 49). The stage draws current only while not ready, and since its load follows PB,
 RN rises only as fast as the pull-up's mirror settles.
 
-RN low sets D at once through XDP. Once ready, D is let down by an NB sink into a 30 fF MIM
-capacitor, about 5 us at ff_hot and 10 us at ss_cold, so that PB and the gain stage settle before X
-is let go. The capacitor goes to VDDL, so D also starts high when VDDL comes up with PB still
-charged from before. Two thick-oxide inverters make RDY and RDYB from D, and an 18 fF MIM
+RN low sets D through XDP, past VDDL/2 within 0.18 us at ss_cold (run RD). Once ready, D is let
+down by an NB sink into a 31 fF MIM capacitor: from RN's rise to RDYB's fall takes 7 / 11 / 15 us
+(ff_hot / tt / ss_cold, run RD), so that PB and the gain stage settle before X is let go. The capacitor goes to VDDL, so D also starts high when VDDL comes up with PB still
+charged from before. Two thick-oxide inverters make RDY and RDYB from D, and a 19 fF MIM
 capacitor from VDDL makes RDYB follow VDDL up while VDDL is too low for them (failure note 50).
 A third MIM capacitor, from LT to the sink's gate RC, pulls RC down at once when VDDH falls fast,
-since RC otherwise decays only through its bleed current. At 3u × 3u it stops the sink within
-about 1.5 us of a 10 us fall at ss_cold, while a 300 mV VDDH step lifts HOLD to about 0.23 V,
-short of the first stage's 0.4 V.
+since RC otherwise decays only through its bleed current. At 3u × 3u (14 fF) it takes RC 40 mV down,
+a third of the sink's current, within 1.2 to 1.8 us of a 10 us fall, while a 300 mV VDDH step in
+10 ns lifts HOLD to 0.23 V at ss_cold, short of the first stage's 0.40 V (run RD).
 
 In the shift block RDYB drives XMH, an lv NMOS that holds X low, and XMSW, an hv PMOS in series
 with the ten pull-up units. XMSW is thick-oxide so that I_pu stays off while VDDL is too low for
@@ -463,15 +472,15 @@ of the least length on the ready block's slow edges stop the kit's models far mo
 
 | device | size | reason |
 |---|---|---|
-| XRT | hv NMOS 2u/8u on NB | I_r = I0/16 (5.5 nA at tt measured, the long device gives more than its W/L) |
-| XRN, XRW | hv NMOS 8u/2u, two fingers | a 32nd of M2's density, the same length as M2 |
-| XRP, XRC | hv PMOS 0.5u/4u in the LT well | twice the loads' density |
+| XRT | hv NMOS 2u/8u on NB | I_r about I0/9 (5.45 nA at tt; the long device gives more than its W/L) |
+| XRN, XRW | hv NMOS 8u/2u, two fingers | M2's total size and length |
+| XRP, XRC | hv PMOS 0.5u/4u in the LT well | about four times the pair's diodes' current density |
 | XRD, XRS1 to XRS3 | hv NMOS 1u/2u | the sink, 3 times the pull-up, with 2 um² units for matching (failure note 45) |
 | XRB | hv NMOS 0.5u/8u on NB | a bleed of about a fifth of I_r, so that RC follows XRC down |
 | XRSH | hv NMOS 0.5u/0.6u, gate at VDDL | the shield, small for little capacitance on HOLD |
 | XU1, XU2 | lv PMOS 0.75u/8u and 0.5u/24u on PB | the pull-up, 1.5 units, and its hysteresis |
-| XI1N, XI1P | lv NMOS 0.6u/0.13u, lv PMOS 0.5u/8u on PB | the first stage, tripping near 0.4 V at ss_cold |
-| XDP, XDS | hv PMOS 0.5u/0.5u, hv NMOS 1u/8u on NB | D set within 0.1 us, let down in 5 to 10 us |
+| XI1N, XI1P | lv NMOS 0.6u/0.13u, lv PMOS 0.5u/8u on PB | the first stage, tripping at 0.40 V at ss_cold |
+| XDP, XDS | hv PMOS 0.5u/0.5u, hv NMOS 1u/8u on NB | D set within 0.18 us, let down in 7 to 15 us |
 | XCD, XCF, XCB | MIM 4.5u × 4.5u, 3u × 3u and 3.5u × 3.5u | the release delay, LT's fast fall onto RC, RDYB with VDDL |
 
 ## Layout

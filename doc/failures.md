@@ -319,7 +319,7 @@ not kept.
     tied to VDDL, so that D also starts high whenever VDDL comes up.
 48. **The sink's gate followed a fast VDDH fall too slowly.** With the matched sink of note 45,
     RC fell only through its bleed, and the copy at VTH 2.5 V read high for 0.25 us when VDDH
-    fell in 10 us at ss_cold. Fix: a 4 fF MIM capacitor from LT to RC, which pulls RC down as LT
+    fell in 10 us at ss_cold. Fix: a 6 fF MIM capacitor (2u × 2u) from LT to RC, which pulls RC down as LT
     falls. With it the 300 mV VDDH steps of the step bench still gave 0 wrong flags at every
     corner.
 49. **The drawn HOLD node was too slow for a fast VDDH fall.** In the first extracted sign-off
@@ -342,7 +342,7 @@ not kept.
     for one time step at VDDL 0.61 V, in every copy, while VDDH was still 0. X follows VDDL up
     through 1.65 fF of wiring and the half-latch PMOS's gate, and RDYB, from thick-oxide
     inverters that cannot drive below about 0.7 V, floated at half of VDDL, so XMH held X
-    too weakly. Fix: an 18 fF MIM capacitor XCB from VDDL to RDYB, so that RDYB follows VDDL up
+    too weakly. Fix: a 19 fF MIM capacitor XCB from VDDL to RDYB, so that RDYB follows VDDL up
     and XMH holds X from about 0.5 V of VDDL.
 51. **The first stage's slow RN edge stopped the kit's models at the release.** With XI1N
     against one I_pu unit, RN rises in microseconds, and in the sign-off run of that design the
