@@ -495,8 +495,14 @@ Timing
        631 s, the faults 210 s; every row's figures as in S5)
      - 8 cores
      - 14 min 43 s
+   * - CI on a clean clone of 937bcdd with nothing beside it and an empty HOME, CI unset
+       (pytest 96 passed, both configurations SIGNOFF PASS, seven faults caught, exit 0; the spec
+       stage 553 s, the faults 204 s; every row's figures as at 1d67177)
+     - 8 cores
+     - 13 min 21 s
 
-CI misses the 10-minute aim by 4 min 43 s (the specification aims at 30); it took 10 min 47 s
+CI misses the 10-minute aim by 3 min 21 s in the last run and 4 min 43 s in the one before (the
+specification aims at 30); it took 10 min 47 s
 before the ready block. The spec stage now takes 631 s: the power bench adds six decks at every
 corner, and the runs that needed more than one attempt grew from 33 of 230 in S4 to 67 of 248
 in S5 (failure notes 40 and 51), so the soa, startup and decide benches, which run
