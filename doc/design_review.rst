@@ -503,7 +503,7 @@ Timing
 
 CI misses the 10-minute aim by 3 min 21 s in the last run and 4 min 43 s in the one before (the
 specification aims at 30); it took 10 min 47 s
-before the ready block. The spec stage now takes 631 s: the power bench adds six decks at every
+before the ready block. The spec stage took 553 to 631 s: the power bench adds six decks at every
 corner, and the runs that needed more than one attempt grew from 33 of 230 in S4 to 67 of 248
 in S5 (failure notes 40 and 51), so the soa, startup and decide benches, which run
 every copy through the ready block's release, take 260 to 365 s each with their retries. The
