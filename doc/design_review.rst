@@ -336,6 +336,25 @@ Review of the power-states plan
        / 20.0 us; vddh_off_low 2.30 / 3.30 / 1.73 us; vddh_step 0 at every corner. The release at
        each crossing is in the table below (ready_level).
 
+Review of the power-states datasheet
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, with its result
+   * - D1
+     - Power-state claims held only for the decks' sequences: not for faster VDDH falls, nor
+       for VDDL up long before VDDH.
+     - medium
+     - Datasheet and README bound to VDDH falls of 10 us or slower.
+     - None: documents only, no bench.
+
 Crossings
 ---------
 

@@ -9,9 +9,10 @@ The node drives sg13_hv gates directly, so there is no resistor divider and no d
 or drift. Every thin-oxide (sg13_lv) device sits on VDDL nodes or behind an sg13_hv NMOS whose
 gate is held at VDDL (field shielding). The comparator draws under 1 uA from both rails together
 and has no trim. OUT is low whenever the comparator cannot decide: while VDDH is absent or too
-low for the input pair, and while either rail comes up, in either order. It comes with receiver logic for the 1.2 V domain, a Verilog-A model and a
-datasheet, [doc/datasheet.md](doc/datasheet.md). The datasheet gives the pins, the ranges, every
-row's figures and how each block works.
+low for the input pair, and while either rail comes up, in either order, for VDDH falls of 10 us
+or slower (see the datasheet's Power states). It comes with receiver logic for the 1.2 V domain,
+a Verilog-A model and a datasheet, [doc/datasheet.md](doc/datasheet.md). The datasheet gives the
+pins, the ranges, every row's figures and how each block works.
 
 ```
  VDDH ──┬──────────────┬───────────────────┐           VDDL ──┬─────────────────┐

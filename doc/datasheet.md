@@ -15,7 +15,7 @@ link controller's clock, and a Verilog-A model stands in for the comparator in l
 | supply current, both rails together | 0.19 to 0.50 uA over the corners |
 | hysteresis | 25 to 32 mV over the corners, 21.3 mV the least of 180 mismatch samples |
 | delay from VIN crossing its trip to OUT, 50 mV overdrive | about 1.4 us at tt |
-| power states | OUT low whenever the comparator cannot decide, in any order of the rails; valid within 38 us of the later rail |
+| power states | OUT low while the comparator cannot decide, for VDDH falls of 10 us or slower. Valid within 38 us of the later rail in the power decks, and later with VDDL up long before VDDH |
 | core area | 9,205 um² (87.8 x 104.9 um) |
 | receiver logic | 61 standard cells at 50 MHz |
 | model | within 0.40 mV of the extracted trip points at every corner, fitted in the sign-off run |
@@ -88,6 +88,7 @@ Every port is in the VDDL domain and synchronous to `clk`, except `sense_i`.
 | VIN, VTH | 1.0 to 2.5 V | trip, delay and hysteresis rows at VTH 1.0, 1.75 and 2.5 V, and decisions at thresholds 1.0 to 2.5 V |
 | VIN slope | up to 100 V/s for the trip points quoted | the trip bench (100 V/s ramps) |
 | source resistance | 100 kΩ on VIN and VTH | every bench |
+| VDDH slew | falls inside the range no faster than 600 mV in 10 us. A fall from 3.6 to 3.0 V in 3 us or less can reset the ready block and hold OUT low for tens of microseconds while VIN is above VTH | not held by a bench |
 
 | corner | process | VDDH | VDDL | temperature | rhigh, cap, hbt |
 |---|---|---|---|---|---|
@@ -95,9 +96,11 @@ Every port is in the VDDL domain and synchronous to `clk`, except `sense_i`.
 | ss_cold | ss | 3.0 V | 1.08 V | 0 °C | wcs |
 | ff_hot | ff | 3.6 V | 1.32 V | 70 °C | bcs |
 
-OUT is valid within 24.8 us (worst, ss_cold) of VDDH ramping from 0 in 10 us (row startup,
-limit 200 us). While the comparator cannot decide, OUT is low: with VDDH absent or below about
-VTH + 0.25 V, and while either rail comes up, in either order. See "Power states".
+OUT is valid within 24.8 us (worst, ss_cold) of VDDH ramping from 0 in 10 us with VDDL rising at
+the same time (row startup, limit 200 us). With VDDL up long before VDDH, OUT becomes valid
+later, because PB must first fall from its level near VDDL. While the comparator cannot decide,
+OUT is low: with VDDH absent or below about VTH + 0.25 V, and while either rail comes up, in
+either order, for VDDH falls of 10 us or slower. See "Power states".
 
 ## Absolute maximum ratings
 
@@ -183,16 +186,17 @@ that corner; – where the row does not run at that corner.
 
 ## Power states
 
-OUT is never high while VIN is 60 mV or more below VTH, whatever VDDH from 0 to its range and in
-either order and speed of the rails: while the comparator cannot decide, the ready block holds X
-low and switches I_pu off, so OUT is low (see "Ready" under "Design"). The power decks run four
-copies, VTH 1.0 and 2.5 V with VIN 60 mV above and below, and read OUT against VDDL/2 while VDDL
-is above 0.6 V (failure note 44). "OUT right" counts from the later rail reaching its range
+OUT is never high while VIN is 60 mV or more below VTH, in either order of the rails, for VDDH
+falls of 10 us or slower: while the comparator cannot decide, the ready block holds X low and
+switches I_pu off, so OUT is low (see "Ready" under "Design"). A collapse of VDDH in 3 us or less
+with VDDL up can drive OUT high for a few microseconds while VIN is below VTH. The power decks
+run four copies, VTH 1.0 and 2.5 V with VIN 60 mV above and below, and read OUT against VDDL/2
+while VDDL is above 0.6 V (failure note 44). "OUT right" counts from the later rail reaching its range
 (VDDH 3.0 V, VDDL 1.08 V) to the last wrong flag of any copy.
 
 | state | deck | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| VDDL up, VDDH ramps in 10 us | power | OUT right after | 18.9 us | 26.4 us | 12.7 us |
+| VDDL up 40 us before, VDDH ramps in 10 us | power | OUT right after | 18.9 us | 26.4 us | 12.7 us |
 | VDDH falls to 0 in 10 us, VIN above VTH | power | OUT low after the fall starts | 2.30 us | 3.30 us | 1.73 us |
 | VDDH absent for 200 us, VDDL up | power | OUT high while VIN is below | 0 | 0 | 0 |
 | VDDH back after 200 us absent | power | OUT right after | 27.9 us | 38.0 us | 20.0 us |
@@ -804,7 +808,8 @@ every finding with the run that covers it.
 ## Limits of this datasheet
 
 - The corners are the three locked ones and the range row's eight. VDDH steps are simulated as
-  300 mV in 10 ns at VTH 1.75 V only (step bench); other step sizes and thresholds are not.
+  300 mV in 10 ns at VTH 1.75 V only (step bench); a fall from 3.6 to 3.0 V in 3 us or less can
+  fail (see Operating range).
 - The power states are simulated for the sequences of the power decks, on mean models; no
   mismatch sample runs them.
 - The offset row is untrimmed, from 30 fixed-seed samples. The samples share their seeds across
