@@ -349,11 +349,11 @@ Review of the power-states datasheet
      - Fix, or the reason for none
      - Test or run, with its result
    * - D1
-     - Power-state claims held only for the decks' sequences: not for faster VDDH falls, nor
-       for VDDL up long before VDDH.
+     - Power-state claims held only for the decks' sequences, not for faster VDDH falls or
+       VDDL up long before VDDH.
      - medium
-     - Datasheet and README bound to VDDH falls of 10 us or slower.
-     - None: documents only, no bench.
+     - Claims bound to VDDH falls of 10 us or slower.
+     - None; the cases are a filed review's extracted runs.
 
 Crossings
 ---------

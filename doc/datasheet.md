@@ -88,7 +88,7 @@ Every port is in the VDDL domain and synchronous to `clk`, except `sense_i`.
 | VIN, VTH | 1.0 to 2.5 V | trip, delay and hysteresis rows at VTH 1.0, 1.75 and 2.5 V, and decisions at thresholds 1.0 to 2.5 V |
 | VIN slope | up to 100 V/s for the trip points quoted | the trip bench (100 V/s ramps) |
 | source resistance | 100 kΩ on VIN and VTH | every bench |
-| VDDH slew | falls inside the range no faster than 600 mV in 10 us. A fall from 3.6 to 3.0 V in 3 us or less can reset the ready block and hold OUT low for tens of microseconds while VIN is above VTH | not held by a bench |
+| VDDH slew | falls inside the range no faster than 600 mV in 10 us. A fall from 3.6 to 3.0 V in 3 us or less can reset the ready block and hold OUT low for tens of microseconds while VIN is above VTH | not held by a bench; the figures are review finding D1's cases, run outside the project's runs. The step bench holds 300 mV steps in 10 ns. |
 
 | corner | process | VDDH | VDDL | temperature | rhigh, cap, hbt |
 |---|---|---|---|---|---|
@@ -189,10 +189,11 @@ that corner; – where the row does not run at that corner.
 OUT is never high while VIN is 60 mV or more below VTH, in either order of the rails, for VDDH
 falls of 10 us or slower: while the comparator cannot decide, the ready block holds X low and
 switches I_pu off, so OUT is low (see "Ready" under "Design"). A collapse of VDDH in 3 us or less
-with VDDL up can drive OUT high for a few microseconds while VIN is below VTH. The power decks
-run four copies, VTH 1.0 and 2.5 V with VIN 60 mV above and below, and read OUT against VDDL/2
-while VDDL is above 0.6 V (failure note 44). "OUT right" counts from the later rail reaching its range
-(VDDH 3.0 V, VDDL 1.08 V) to the last wrong flag of any copy.
+with VDDL up can drive OUT high for a few microseconds while VIN is below VTH (review finding D1,
+cases run outside the project's runs). The power decks run four copies, VTH 1.0 and 2.5 V with
+VIN 60 mV above and below, and read OUT against VDDL/2 while VDDL is above 0.6 V (failure note
+44). "OUT right" counts from the later rail reaching its range (VDDH 3.0 V, VDDL 1.08 V) to the
+last wrong flag of any copy.
 
 | state | deck | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
