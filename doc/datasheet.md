@@ -18,7 +18,7 @@ link controller's clock, and a Verilog-A model stands in for the comparator in l
 | power states | OUT low while the comparator cannot decide, for VDDH falls of 10 us or slower. Valid within 38 us of the later rail in the power decks, and later with VDDL up long before VDDH |
 | core area | 9,205 um² (87.8 x 104.9 um) |
 | receiver logic | 61 standard cells at 50 MHz |
-| model | within 0.40 mV of the extracted trip points at every corner, fitted in the sign-off run |
+| model | within 0.403 mV of the extracted trip points at every corner, fitted in the sign-off run |
 
 Every figure here is extracted (the layout drawn by `make layout`, extracted by signoff with
 wiring capacitance) unless it says otherwise. Each names the run that made it. The figures of
@@ -121,9 +121,9 @@ The cases below were run and are kept as rows.
 
 | case | row | figure |
 |---|---|---|
-| VIN at 0 V with VDDH at 3.6 V, the sensed rail not yet up (copies 8 and 9 of the soa bench) | vin0_margin (at least 0.3 V) | the off-side drain stays at least 0.404 V below VDDH |
-| every state of the soa bench, including VIN at 0 V, VIN at 2.5 V while VDDH is 0, and the wide inputs VIN 2.5 V with VTH 1.0 V and back | soa (ratio at most 1) | 0.9685 (ss_cold) |
-| VIN and VTH at 3.2 V, each alone and both together, with VDDH up at 3.6 V and with VDDH at 0 and ramping later (benches/soa_inputs.sp) | soa_inputs (ratio at most 1) | 0.9705 at every corner |
+| VIN at 0 V with VDDH at 3.6 V, the sensed rail not yet up (copies 8 and 9 of the soa bench) | vin0_margin (at least 0.3 V) | the off-side drain stays at least 0.437 V below VDDH (ss_cold) |
+| every state of the soa bench, including VIN at 0 V, VIN at 2.5 V while VDDH is 0, and the wide inputs VIN 2.5 V with VTH 1.0 V and back | soa (ratio at most 1) | 0.9585 (ss_cold) |
+| VIN and VTH at 3.2 V, each alone and both together, with VDDH up at 3.6 V and with VDDH at 0 and ramping later (benches/soa_inputs.sp) | soa_inputs (ratio at most 1) | 0.9719 to 0.9722 over the corners |
 
 ## Electrical characteristics
 
@@ -598,9 +598,9 @@ cards.
 
 | corner | I0 | hysteresis, block | card's hys2 | worst trip error (model_trips, at most 5 mV) | delay rise / fall, extracted | delay rise / fall, model |
 |---|---|---|---|---|---|---|
-| tt | 49.60 nA | 27.84 mV | 28.57 mV | 0.155 mV | 1.383 / 0.968 us | 1.538 / 0.964 us |
-| ss_cold | 33.36 nA | 26.17 mV | 26.89 mV | 0.421 mV | 1.813 / 1.373 us | 2.027 / 1.345 us |
-| ff_hot | 85.45 nA | 31.14 mV | 31.88 mV | 0.361 mV | 0.843 / 0.638 us | 1.005 / 0.630 us |
+| tt | 49.60 nA | 27.84 mV | 28.57 mV | 0.194 mV | 1.383 / 0.968 us | 1.538 / 0.964 us |
+| ss_cold | 33.36 nA | 26.17 mV | 26.89 mV | 0.403 mV | 1.813 / 1.373 us | 2.027 / 1.345 us |
+| ff_hot | 85.45 nA | 31.14 mV | 31.88 mV | 0.155 mV | 0.843 / 0.638 us | 1.005 / 0.630 us |
 
 The model's delay comes from the block runs, not from the whole comparator, and its rising edge
 is 11 to 19 % slower than the extracted one. The model covers neither power-up, nor the supply
