@@ -96,11 +96,12 @@ Every port is in the VDDL domain and synchronous to `clk`, except `sense_i`.
 | ss_cold | ss | 3.0 V | 1.08 V | 0 °C | wcs |
 | ff_hot | ff | 3.6 V | 1.32 V | 70 °C | bcs |
 
-OUT is valid within 24.8 us (worst, ss_cold) of VDDH ramping from 0 in 10 us with VDDL rising at
-the same time (row startup, limit 200 us). With VDDL up long before VDDH, OUT becomes valid
-later, because PB must first fall from its level near VDDL. While the comparator cannot decide,
-OUT is low: with VDDH absent or below about VTH + 0.25 V, and while either rail comes up, in
-either order, for VDDH falls of 10 us or slower. See "Power states".
+OUT is valid within 24.8 us (worst, ss_cold) of VDDH ramping from 0 in 10 us with VDDL rising
+in 1 us at the same time (row startup, limit 200 us). With VDDL rising as slowly as VDDH, OUT
+becomes valid later (see "Power states"), and with VDDL up long before VDDH later still, because
+PB must first fall from its level near VDDL. While the comparator cannot decide, OUT is low: with
+VDDH absent or below about VTH + 0.25 V, and while either rail comes up, in either order, for
+VDDH falls of 10 us or slower. See "Power states".
 
 ## Absolute maximum ratings
 
@@ -176,7 +177,7 @@ that corner; – where the row does not run at that corner.
 | delay, delay_stretch | VIN pin crossing its trip to OUT at VDDL/2, 50 mV overdrive, the worse edge | delay |
 | decisions, decisions_high_vddl | wrong flags at ±60 mV about thresholds 1.0 to 2.5 V (21 judgements) at VDDH 3.0 V, ss, 0 and 70 °C, and for the second row VDDL 1.32 V. A flag is wrong on the wrong side or between VDDL/3 and 2·VDDL/3. | decide |
 | function_typical, function_corners | the same judgements at the corner's own supplies, at tt alone and at every corner | decide |
-| startup | the last wrong or undefined flag after VDDH ramps from 0 in 10 us | startup |
+| startup | the last wrong or undefined flag after VDDH ramps from 0 in 10 us with VDDL rising in 1 us at the same time | startup |
 | soa, soa_inputs, vin0_margin | terminal voltages against the kit's ratings at VDDH 3.6 V in every bench state, start-up included (see "Absolute maximum ratings") | soa, soa_inputs |
 | model_trips | the model's rising and falling trips against the extracted ones (see "Model") | model |
 | model_hysteresis | the hysteresis that the model is fitted to at VTH 1.75 V, from the pair and gain blocks at the corner (schematic) | model |
