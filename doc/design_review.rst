@@ -59,6 +59,10 @@ Runs named in the table:
    * - W
      - ``make sweep`` at commit 60456e5, 2026-12-24: the long VIN sweep by plain ngspice
        at the three corners.
+   * - F
+     - ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of commit 2d8cec7 (the design of
+       c84b7e2), 2026-12-25, its log written beside the clone: both configurations SIGNOFF
+       PASS. The faults' figures were read from its two report.json files.
 
 Review of the plan
 ------------------
@@ -519,16 +523,24 @@ Timing
        stage 553 s, the faults 204 s; every row's figures as at 1d67177)
      - 8 cores
      - 13 min 21 s
+   * - CI on a clean clone of f701ba6 with an empty HOME (pytest 96 passed, both
+       configurations SIGNOFF PASS, seven faults caught, exit 0; the spec stage 595 s)
+     - 8 cores
+     - 14 min 9 s
+   * - F, CI on a clean clone of 2d8cec7 with an empty HOME (pytest 96 passed, both
+       configurations SIGNOFF PASS, seven faults caught, exit 0; the spec stage 600 s, the
+       faults 262 s)
+     - 8 cores
+     - 15 min 12 s
 
-CI misses the 10-minute aim by 3 min 21 s in the last run and 4 min 43 s in the one before (the
-specification aims at 30); it took 10 min 47 s
-before the ready block. The spec stage took 553 to 631 s: the power bench adds six decks at every
-corner, and the runs that needed more than one attempt grew from 33 of 230 in S4 to 67 of 248
-in S5 (failure notes 40 and 51), so the soa, startup and decide benches, which run
-every copy through the ready block's release, take 260 to 365 s each with their retries. The
-faults take 210 s after it, header_shorted the longest. With the 1 ms ramps split into two decks the
-next CI run was 3.5 minutes shorter; the rest waits on the stops themselves. No run was timed on a 2-core
-machine.
+CI misses the 10-minute aim by 5 min 12 s in the last run and 4 min 9 s in the one before (the
+specification aims at 30); it took 10 min 47 s before the ready block. The spec stage took 553 to
+631 s: the power bench adds six decks at every corner, and the runs that needed more than one
+attempt grew from 33 of 230 in S4 to 67 of 248 in S5 (failure notes 40 and 51), so the soa, startup
+and decide benches, which run every copy through the ready block's release, take 260 to 365 s each
+with their retries. The faults take 204 to 262 s after it, header_shorted the longest (260 s of run
+F's 262). With the 1 ms ramps split into two decks the next CI run was 3.5 minutes shorter; the
+rest waits on the stops themselves. No run was timed on a 2-core machine.
 
 Findings not yet built
 ----------------------

@@ -37,7 +37,7 @@ ratio of the bias current I0, taken through unit hv NMOS sinks on NB.
 | block | file | job | key sizes and currents |
 |---|---|---|---|
 | bias | cells/icefall_bias.sp | weak-inversion beta multiplier on rhigh with a level-sensing start-up, switched off by a copy of the loop current, with no capacitor | I0 = UT·ln 8/R, sized for 50 nA (49.0 nA at tt and 3.0 V in the block run of benches/blocks/bias_startup.sp at commit cd7e58f, 2026-12-23) |
-| pair | cells/icefall_pair.sp | hv NMOS pair on a 2·I0 tail with diode (2 fingers) and cross-coupled (3 fingers) hv PMOS loads, α = 1.5, which set the hysteresis | hysteresis 27.03 to 29.05 mV at tt (extracted, the sign-off run under Results). The loads hang from VDDH through an rhigh header (LT), so no pair gate sees more than 3.3 V even with VIN at 0 V. |
+| pair | cells/icefall_pair.sp | hv NMOS pair on a 2·I0 tail with diode (2 fingers) and cross-coupled (3 fingers) hv PMOS loads, α = 1.5, which set the hysteresis | hysteresis 27.04 to 28.96 mV at tt (extracted, the sign-off run under Results). The loads hang from VDDH through an rhigh header (LT), so no pair gate sees more than 3.3 V even with VIN at 0 V. |
 | gain | cells/icefall_gain.sp | hv PMOS mirror of the DB load diode into an hv NMOS mirror that ends in the sink on VG | a standing current of I0/32 in the mirror diode |
 | shift | cells/icefall_shift.sp | hv NMOS shield (gate at VDDL) from VG to X, X pulled up by an lv PMOS current, half-latch with a keeper whose current NB limits | I_pu = 0.625·I0 (21.6 nA at ss_cold in the block run of benches/blocks/shift_tshift.sp at commit cd7e58f) |
 | out | cells/icefall_out.sp | lv inverter driving one `sg13g2_inv_1` | sized for edges of a few ns into about 3 fF |
@@ -157,16 +157,18 @@ The project's own rows, from the same run, extracted:
 The planted faults in tests/faults/ are patches applied to a copy of the project, and each must
 turn a met row into a missed one. Each circuit fault patches the drawn device as well as the
 schematic, and the copy's layout is drawn again. The last fault is a slip of the layout alone
-and belongs to the layout's configuration.
+and belongs to the layout's configuration. The figures are those of CI on a clean clone of
+commit 2d8cec7 (run F of the review table, the design of c84b7e2), each fault's worst or range
+over the corners it ran.
 
 | fault | slip | caught by | figure in the faulty copy |
 |---|---|---|---|
-| keeper_unlimited.patch | the keeper switched straight from VDDL | decisions_high_vddl | 14 wrong decisions |
-| header_shorted.patch | the loads' header drawn 0.96 um long | vin0_margin | 0.42 mV of margin |
+| keeper_unlimited.patch | the keeper switched straight from VDDL | decisions_high_vddl | 7 wrong decisions in each of its two cases (ss, VDDL 1.32 V) |
+| header_shorted.patch | the loads' header drawn 0.96 um long | vin0_margin | 0.45 to 0.60 mV of margin |
 | pair_diode_dummy.patch | one diode load finger a side wired as a dummy, alpha 3 in place of 1.5 | model_hysteresis, on the fitted model | 67.0 to 83.6 mV |
 | rx_single_sync.patch | the synchroniser's second flop dropped | rx_failures | 5,884 failures |
 | rx_no_clear.patch | the rise event's clear dropped | rx_failures | 43,209 failures |
-| hold_unwired.patch | the shift's RDYB input tied to VSS in the schematic and the drawing, so nothing holds X or switches I_pu | power_false_high | 2,575 to 3,848 us of false high |
+| hold_unwired.patch | the shift's RDYB input tied to VSS in the schematic and the drawing, so nothing holds X or switches I_pu | power_false_high | 2,574 to 3,851 us of false high |
 | da_riser_via.patch | the via landing DA's outer riser on its gate track left out of the layout | lvs of the layout's configuration | 52 nets in the layout against 51 |
 
 The layout's own configuration, `signoff run signoff/icefall_sense_layout.toml` (kind analog),

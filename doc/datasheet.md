@@ -24,7 +24,9 @@ Every figure here is extracted (the layout drawn by `make layout`, extracted by 
 wiring capacitance) unless it says otherwise. Each names the run that made it. The figures of
 the table above, and any below that name no run, come from the sign-off run.
 **The sign-off run** is `signoff run signoff/icefall_sense.toml -v` on 2026-12-24 at commit
-c84b7e2. Its verdict was SIGNOFF PASS, with every row below met and every planted fault caught.
+c84b7e2 (run S5 of the review table). Its spec stage met every row below, and each planted fault
+was caught in its own run. The run was stopped before its verdict line (the review table says
+why), so the verdict of this design is that of CI on a clean clone (the review table's timing).
 The curves name their own runs.
 
 ## Block diagram
@@ -99,9 +101,9 @@ Every port is in the VDDL domain and synchronous to `clk`, except `sense_i`.
 OUT is valid within 24.8 us (worst, ss_cold) of VDDH ramping from 0 in 10 us with VDDL rising
 in 1 us at the same time (row startup, limit 200 us). With VDDL rising as slowly as VDDH, OUT
 becomes valid later (see "Power states"), and with VDDL up long before VDDH later still, because
-PB must first fall from its level near VDDL. While the comparator cannot decide, OUT is low: with
-VDDH absent or below about VTH + 0.25 V, and while either rail comes up, in either order, for
-VDDH falls of 10 us or slower. See "Power states".
+PB must first fall from its level near VDDL. While the comparator cannot decide, OUT is low,
+with VDDH absent or below about VTH + 0.25 V, for the rail sequences and VDDH falls that section
+gives.
 
 ## Absolute maximum ratings
 
@@ -760,9 +762,9 @@ every clock. Its directed parts sweep every glitch of 0 to 16 clocks against eve
 events across their clears, check the mask and the latency, reset in mid-glitch and change
 filt_len_i while a count runs. 10,000 random clocks follow. The bench runs under Icarus
 (`sh tb/run.sh`) and also builds with Verilator 5 (`sh tb/run.sh OUTDIR verilator`), which
-prints the same counts. The bench's row caught the receiver's two planted faults in the
-sign-off run: the synchroniser's second flop dropped (5,884 failures) and the rise event's clear
-dropped (43,209 failures).
+prints the same counts. The bench's row caught the receiver's two planted faults in run F of
+the review table: the synchroniser's second flop dropped (5,884 failures) and the rise event's
+clear dropped (43,209 failures).
 
 ## Verification
 
@@ -810,8 +812,8 @@ every finding with the run that covers it.
 ## Limits of this datasheet
 
 - The corners are the three locked ones and the range row's eight. VDDH steps are simulated as
-  300 mV in 10 ns at VTH 1.75 V only (step bench); a fall from 3.6 to 3.0 V in 3 us or less can
-  fail (see Operating range).
+  300 mV in 10 ns at VTH 1.75 V only (step bench); other step sizes and thresholds are not. A
+  fall from 3.6 to 3.0 V in 3 us or less can fail (see Operating range).
 - The power states are simulated for the sequences of the power decks, on mean models; no
   mismatch sample runs them.
 - The offset row is untrimmed, from 30 fixed-seed samples. The samples share their seeds across
